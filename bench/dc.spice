@@ -1,0 +1,45 @@
+* Okabias dc testbench: output currents over the compliance range
+
+* =============================================================================
+* dc.spice   Output current from 0.5 V to the supply
+* =============================================================================
+
+.include spice/okabias.spice
+.include bench/okabias_fixture.spice
+
+* supply ramps from zero in the transient, so the settled point is reached
+* through the start-up rather than assumed
+VDD     vdd    0  dc {vdd} pwl(0 0 5u {vdd})
+VPD     pdin   0  0
+VFORCE  force  0  0.5
+
+XB      vdd 0 pdin        okabias_bench
+XF      vdd 0 pdin force  okabias_bench_forced
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* loaded operating point
+op
+let vtop = v(vdd)
+wrdata dc_op.txt i(v.xb.xp.xpr.vs0) i(v.xb.xp.xpr.vs1) i(v.xb.xp.xpr.vs2) i(v.xb.xp.xpr.vs3)
++ i(v.xb.xp.xpr.vs4) i(v.xb.xp.xpr.vs5) i(v.xb.xp.xpr.vs6) i(v.xb.xp.xpr.vs7)
++ v(xb.xp.pin0) v(xb.xp.pin1) v(xb.xp.pin2) v(xb.xp.pin3)
++ v(xb.xp.pin4) v(xb.xp.pin5) v(xb.xp.pin6) v(xb.xp.pin7)
+
+* settled transient from power-up
+save i(v.xb.xp.xpr.vs0) i(v.xb.xp.xpr.vs1) i(v.xb.xp.xpr.vs2) i(v.xb.xp.xpr.vs3)
++ i(v.xb.xp.xpr.vs4) i(v.xb.xp.xpr.vs5) i(v.xb.xp.xpr.vs6) i(v.xb.xp.xpr.vs7)
+tran 20n 60u
+wrdata dc_tran.txt i(v.xb.xp.xpr.vs0) i(v.xb.xp.xpr.vs1) i(v.xb.xp.xpr.vs2) i(v.xb.xp.xpr.vs3)
++ i(v.xb.xp.xpr.vs4) i(v.xb.xp.xpr.vs5) i(v.xb.xp.xpr.vs6) i(v.xb.xp.xpr.vs7)
+
+* compliance sweep of every pin together
+save all
+dc vforce 0.5 $&vtop 0.02
+wrdata dc_sweep.txt i(v.xf.xp.xpr.vs0) i(v.xf.xp.xpr.vs1) i(v.xf.xp.xpr.vs2) i(v.xf.xp.xpr.vs3)
++ i(v.xf.xp.xpr.vs4) i(v.xf.xp.xpr.vs5) i(v.xf.xp.xpr.vs6) i(v.xf.xp.xpr.vs7)
+.endc
+
+.end

@@ -1,0 +1,172 @@
+# =============================================================================
+# figures.py   Figures computed from simulated waveforms and sweeps
+# =============================================================================
+
+import numpy as np
+
+from measure.table import MeasureError
+
+COMPLIANCE_V = 0.5
+
+
+def _finite(values, what):
+    values = np.asarray(values)
+    if values.size == 0:
+        raise MeasureError(f"{what}: empty")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{what}: value that is not finite")
+    return values
+
+
+# -----------------------------------------------------------------------------
+# Matching and drift
+# -----------------------------------------------------------------------------
+
+def deviation_from_mean_pct(currents):
+    """Each output's departure from the mean of all outputs, in percent."""
+    currents = _finite(currents, "currents").astype(float)
+    mean = currents.mean()
+    if mean <= 0:
+        raise MeasureError("currents: mean is not positive")
+    return 100.0 * (currents - mean) / mean
+
+
+def drift_pct(temps, current, reference=27.0):
+    """Largest absolute departure from the value at the reference temperature."""
+    temps = _finite(temps, "temperatures").astype(float)
+    current = _finite(current, "current").astype(float)
+    if temps.shape != current.shape:
+        raise MeasureError("temperature and current differ in length")
+    hits = np.flatnonzero(np.abs(temps - reference) < 1e-6)
+    if hits.size == 0:
+        raise MeasureError(f"{reference} C is not a sweep point")
+    base = current[hits[0]]
+    if base <= 0:
+        raise MeasureError("current at the reference temperature is not positive")
+    return float(np.max(np.abs(current / base - 1.0)) * 100.0)
+
+
+# -----------------------------------------------------------------------------
+# Settling
+# -----------------------------------------------------------------------------
+
+def settling_time(time, signal, start, tolerance=0.01, flat_fraction=0.2):
+    """Time from start until the signal stays within tolerance of its final value.
+
+    The final value is the last sample.  The last flat_fraction of the record
+    must already sit inside the band, otherwise the record is too short.
+    """
+    time = _finite(time, "time").astype(float)
+    signal = _finite(signal, "signal").astype(float)
+    if time.shape != signal.shape:
+        raise MeasureError("time and signal differ in length")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError("start lies outside the record")
+    final = signal[-1]
+    if final == 0:
+        raise MeasureError("final value is zero")
+    outside = np.abs(signal - final) > tolerance * abs(final)
+    tail = time >= time[-1] - flat_fraction * (time[-1] - start)
+    if np.any(outside & tail):
+        raise MeasureError("not settled within the record")
+    late = np.flatnonzero(outside & (time >= start))
+    if late.size == 0:
+        return 0.0
+    last = late[-1]
+    # interpolate the re-entry into the band between the last outside sample and the next
+    t0, t1 = time[last], time[last + 1]
+    e0 = abs(signal[last] - final) - tolerance * abs(final)
+    e1 = abs(signal[last + 1] - final) - tolerance * abs(final)
+    crossing = t0 if e0 == e1 else t0 + (t1 - t0) * e0 / (e0 - e1)
+    return float(crossing - start)
+
+
+def crossing_time(time, signal, level, rising=True):
+    """First time the signal crosses level in the given direction."""
+    time = _finite(time, "time").astype(float)
+    signal = _finite(signal, "signal").astype(float)
+    above = signal >= level
+    edges = np.flatnonzero(~above[:-1] & above[1:]) if rising else \
+        np.flatnonzero(above[:-1] & ~above[1:])
+    if edges.size == 0:
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level}")
+    k = edges[0]
+    v0, v1 = signal[k], signal[k + 1]
+    return float(time[k] + (time[k + 1] - time[k]) * (level - v0) / (v1 - v0))
+
+
+# -----------------------------------------------------------------------------
+# Supply sensitivity
+# -----------------------------------------------------------------------------
+
+def sensitivity_db(delta_current, current, supply):
+    """(dI/I)/(dV/V) in dB, for a unit AC supply source."""
+    delta_current = _finite(delta_current, "AC current")
+    if current <= 0 or supply <= 0:
+        raise MeasureError("operating current and supply must be positive")
+    magnitude = np.abs(delta_current) * supply / current
+    return 20.0 * np.log10(np.maximum(magnitude, 1e-30))
+
+
+def worst_in_band(freq, values, fmax, fmin=0.0):
+    """Largest value at frequencies from fmin to fmax, both included."""
+    freq = _finite(freq, "frequency").astype(float)
+    values = _finite(values, "values").astype(float)
+    band = (freq >= fmin * (1 - 1e-9)) & (freq <= fmax * (1 + 1e-9))
+    if not np.any(band):
+        raise MeasureError(f"no point from {fmin:g} to {fmax:g} Hz")
+    if freq.max() < fmax * (1 - 1e-9):
+        raise MeasureError(f"sweep stops at {freq.max():g} Hz, short of {fmax:g} Hz")
+    return float(values[band].max())
+
+
+# -----------------------------------------------------------------------------
+# Loop gain by double injection
+# -----------------------------------------------------------------------------
+
+def loop_gain(voltage_ratio, current_ratio):
+    """Middlebrook's combination T = (Tv Ti - 1) / (Tv + Ti + 2)."""
+    tv = _finite(voltage_ratio, "voltage ratio").astype(complex)
+    ti = _finite(current_ratio, "current ratio").astype(complex)
+    return (tv * ti - 1.0) / (tv + ti + 2.0)
+
+
+def phase_margin(freq, gain):
+    """Phase margin in degrees and crossover in Hz of a loop gain T.
+
+    T is positive at low frequency for negative feedback.  The crossover is the
+    first fall of |T| through one.
+    """
+    freq = _finite(freq, "frequency").astype(float)
+    gain = _finite(gain, "loop gain").astype(complex)
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1.0:
+        raise MeasureError("loop gain is under one at the lowest frequency")
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) > 90.0:
+        raise MeasureError(f"loop phase is {phase[0]:.0f} degrees at the lowest frequency, "
+                           "so the loop is not negative feedback there")
+    falls = np.flatnonzero((magnitude[:-1] > 1.0) & (magnitude[1:] <= 1.0))
+    if falls.size == 0:
+        raise MeasureError("loop gain never falls through one")
+    k = falls[0]
+    x0, x1 = np.log10(freq[k]), np.log10(freq[k + 1])
+    y0, y1 = np.log10(magnitude[k]), np.log10(magnitude[k + 1])
+    share = y0 / (y0 - y1)
+    crossover = 10 ** (x0 + share * (x1 - x0))
+    phase_at = phase[k] + share * (phase[k + 1] - phase[k])
+    return float(180.0 + phase_at), float(crossover)
+
+
+# -----------------------------------------------------------------------------
+# Compliance guard
+# -----------------------------------------------------------------------------
+
+def check_pins(voltages, floor=COMPLIANCE_V):
+    """Raise when an output pin's operating voltage is under the compliance floor."""
+    voltages = _finite(voltages, "pin voltages").astype(float)
+    low = np.flatnonzero(voltages < floor)
+    if low.size:
+        worst = low[np.argmin(voltages[low])]
+        raise MeasureError(
+            f"pin IOUT{worst} at {voltages[worst]:.3f} V, under the {floor} V compliance floor")
