@@ -23,6 +23,7 @@ set wr_vecnames
 * loaded operating point
 op
 let vtop = v(vdd)
+set top = "$&vtop"
 wrdata dc_op.txt i(v.xb.xp.xpr.vs0) i(v.xb.xp.xpr.vs1) i(v.xb.xp.xpr.vs2) i(v.xb.xp.xpr.vs3)
 + i(v.xb.xp.xpr.vs4) i(v.xb.xp.xpr.vs5) i(v.xb.xp.xpr.vs6) i(v.xb.xp.xpr.vs7)
 + v(xb.xp.pin0) v(xb.xp.pin1) v(xb.xp.pin2) v(xb.xp.pin3)
@@ -37,7 +38,7 @@ wrdata dc_tran.txt i(v.xb.xp.xpr.vs0) i(v.xb.xp.xpr.vs1) i(v.xb.xp.xpr.vs2) i(v.
 
 * compliance sweep of every pin together
 save all
-dc vforce 0.5 $&vtop 0.02
+dc vforce 0.5 $top 0.02
 wrdata dc_sweep.txt i(v.xf.xp.xpr.vs0) i(v.xf.xp.xpr.vs1) i(v.xf.xp.xpr.vs2) i(v.xf.xp.xpr.vs3)
 + i(v.xf.xp.xpr.vs4) i(v.xf.xp.xpr.vs5) i(v.xf.xp.xpr.vs6) i(v.xf.xp.xpr.vs7)
 .endc

@@ -40,7 +40,7 @@ wrdata noise_devices.txt all
 
 foreach k 1 2 3 4 5 6 7
   noise v(n$k) vdd dec 1 10k 10k
-  let density = onoise_spectrum[0] * 1e12
+  let density = onoise_spectrum * 1e12
   echo "in_pa = $&density"
 end
 .endc

@@ -19,14 +19,12 @@ set wr_vecnames
 save i(v.xb.xp.vsm) v(vdd)
 + v(xb.xp.xdut.vg) v(xb.xp.xdut.va) v(xb.xp.xdut.pdh) v(xb.xp.xdut.pdl)
 + v(xb.xp.xdut.iref) v(xb.xp.xdut.icas)
-+ v(xb.xp.xdut.xsinks.vgn) v(xb.xp.xdut.xsinks.vcas)
 + i(v.xb.xp.xpr.vs0) i(v.xb.xp.xpr.vs1) i(v.xb.xp.xpr.vs2) i(v.xb.xp.xpr.vs3)
 + i(v.xb.xp.xpr.vs4) i(v.xb.xp.xpr.vs5) i(v.xb.xp.xpr.vs6) i(v.xb.xp.xpr.vs7)
 tran 20n 40u
 wrdata pd.txt i(v.xb.xp.vsm) v(vdd)
 + v(xb.xp.xdut.vg) v(xb.xp.xdut.va) v(xb.xp.xdut.pdh) v(xb.xp.xdut.pdl)
 + v(xb.xp.xdut.iref) v(xb.xp.xdut.icas)
-+ v(xb.xp.xdut.xsinks.vgn) v(xb.xp.xdut.xsinks.vcas)
 + i(v.xb.xp.xpr.vs0) i(v.xb.xp.xpr.vs1) i(v.xb.xp.xpr.vs2) i(v.xb.xp.xpr.vs3)
 + i(v.xb.xp.xpr.vs4) i(v.xb.xp.xpr.vs5) i(v.xb.xp.xpr.vs6) i(v.xb.xp.xpr.vs7)
 .endc

@@ -19,14 +19,14 @@ set wr_singlescale
 set wr_vecnames
 save i(v.xb.xp.xpr.vs0) i(v.xb.xp.xpr.vs1) i(v.xb.xp.xpr.vs2) i(v.xb.xp.xpr.vs3)
 + i(v.xb.xp.xpr.vs4) i(v.xb.xp.xpr.vs5) i(v.xb.xp.xpr.vs6) i(v.xb.xp.xpr.vs7)
-+ v(xb.xp.pd) v(xb.xp.xdut.xsinks.vgn) v(xb.xp.xdut.xsinks.vcas) v(vdd)
++ v(xb.xp.pd) v(xb.xp.xdut.iref) v(xb.xp.xdut.icas) v(vdd)
 + v(xb.xp.pin0) v(xb.xp.pin1) v(xb.xp.pin2) v(xb.xp.pin3)
 + v(xb.xp.pin4) v(xb.xp.pin5) v(xb.xp.pin6) v(xb.xp.pin7)
 
 tran 5n 42u
 wrdata wakeup.txt i(v.xb.xp.xpr.vs0) i(v.xb.xp.xpr.vs1) i(v.xb.xp.xpr.vs2) i(v.xb.xp.xpr.vs3)
 + i(v.xb.xp.xpr.vs4) i(v.xb.xp.xpr.vs5) i(v.xb.xp.xpr.vs6) i(v.xb.xp.xpr.vs7)
-+ v(xb.xp.pd) v(xb.xp.xdut.xsinks.vgn) v(xb.xp.xdut.xsinks.vcas) v(vdd)
++ v(xb.xp.pd) v(xb.xp.xdut.iref) v(xb.xp.xdut.icas) v(vdd)
 + v(xb.xp.pin0) v(xb.xp.pin1) v(xb.xp.pin2) v(xb.xp.pin3)
 + v(xb.xp.pin4) v(xb.xp.pin5) v(xb.xp.pin6) v(xb.xp.pin7)
 
@@ -35,7 +35,7 @@ option gmin=1e-15
 tran 5n 42u
 wrdata wakeup_gmin.txt i(v.xb.xp.xpr.vs0) i(v.xb.xp.xpr.vs1) i(v.xb.xp.xpr.vs2) i(v.xb.xp.xpr.vs3)
 + i(v.xb.xp.xpr.vs4) i(v.xb.xp.xpr.vs5) i(v.xb.xp.xpr.vs6) i(v.xb.xp.xpr.vs7)
-+ v(xb.xp.pd) v(xb.xp.xdut.xsinks.vgn) v(xb.xp.xdut.xsinks.vcas) v(vdd)
++ v(xb.xp.pd) v(xb.xp.xdut.iref) v(xb.xp.xdut.icas) v(vdd)
 + v(xb.xp.pin0) v(xb.xp.pin1) v(xb.xp.pin2) v(xb.xp.pin3)
 + v(xb.xp.pin4) v(xb.xp.pin5) v(xb.xp.pin6) v(xb.xp.pin7)
 .endc

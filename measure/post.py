@@ -116,7 +116,8 @@ def psrr():
 # wakeup
 # -----------------------------------------------------------------------------
 
-SINK_BIAS = ("vgn", "vcas")
+# VGN is the IREF node and VCAS the ICAS node of the sink block
+SINK_BIAS = {"vgn": "iref", "vcas": "icas"}
 
 
 def wakeup():
@@ -131,8 +132,8 @@ def wakeup():
             print_figure("settle_us", figures.settling_time(time, wave, release) * MICRO)
         if name == "wakeup.txt":
             later = np.searchsorted(time, release + 1e-6)
-            for bias in SINK_BIAS:
-                wave = vector(table, f"v(xb.xp.xdut.xsinks.{bias})", path)
+            for bias, net in SINK_BIAS.items():
+                wave = vector(table, f"v(xb.xp.xdut.{net})", path)
                 print_figure(f"{bias}_1us_pct", 100.0 * wave[later] / wave[-1])
 
 
@@ -159,10 +160,10 @@ def pd():
     time = table["scale"]
     vdd = vector(table, "v(vdd)", path)[-1]
     high = ["vg", "pdh"]
-    low = ["va", "pdl", "iref", "icas", "xsinks.vgn", "xsinks.vcas"]
+    low = ["va", "pdl", "iref", "icas"]
     for net in high + low:
         level = vector(table, f"v(xb.xp.xdut.{net})", path)[-1]
-        print_figure(f"{net.split('.')[-1]}_v", level)
+        print_figure(f"{net}_v", level)
         if net in high and level < vdd - RAIL_MARGIN_V:
             raise MeasureError(f"{net} at {level:.3f} V in power-down, not at VDD")
         if net in low and level > RAIL_MARGIN_V:

@@ -137,8 +137,8 @@ def _wakeup_folder(folder, taus):
         columns[f"i(v.xb.xp.xpr.vs{k})"] = np.where(
             time < release, 0.0, 10e-6 * (1 - np.exp(-(time - release) / tau)))
     bias = np.where(time < release, 0.0, 0.7 * (1 - np.exp(-(time - release) / 0.2e-6)))
-    columns.update({"v(xb.xp.pd)": pd, "v(xb.xp.xdut.xsinks.vgn)": bias,
-                    "v(xb.xp.xdut.xsinks.vcas)": bias, "v(vdd)": np.full_like(time, 1.8)})
+    columns.update({"v(xb.xp.pd)": pd, "v(xb.xp.xdut.iref)": bias,
+                    "v(xb.xp.xdut.icas)": bias, "v(vdd)": np.full_like(time, 1.8)})
     columns.update(_pins("xb.xp", [np.full_like(time, 0.8)] * 8))
     for name in ("wakeup.txt", "wakeup_gmin.txt"):
         write_table(folder / name, "time", time, columns)
@@ -186,7 +186,7 @@ def _pd_folder(folder, vg=1.8, leak=1e-12):
     time = np.linspace(0, 40e-6, 401)
     columns = {"i(v.xb.xp.vsm)": np.where(time < 2e-6, 50e-6, 20e-9), "v(vdd)": np.full_like(time, 1.8)}
     for net, level in [("vg", vg), ("pdh", 1.8), ("va", 0), ("pdl", 0), ("iref", 0),
-                       ("icas", 0), ("xsinks.vgn", 0), ("xsinks.vcas", 0)]:
+                       ("icas", 0)]:
         columns[f"v(xb.xp.xdut.{net})"] = np.full_like(time, level)
     columns.update(_currents("xb.xp", [np.full_like(time, leak)] * 8))
     write_table(folder / "pd.txt", "time", time, columns)

@@ -1,0 +1,111 @@
+* =============================================================================
+* okabias_sinks.spice   Eight wide-swing cascode current sinks
+* =============================================================================
+
+.subckt okabias_sinks VDD VSS PDH PDL IREF ICAS IOUT0 IOUT1 IOUT2 IOUT3
++ IOUT4 IOUT5 IOUT6 IOUT7
+
+* The IREF net is VGN and the ICAS net is VCAS. PDL is not used in this block.
+
+* -----------------------------------------------------------------------------
+* Reference stack
+* -----------------------------------------------------------------------------
+
+XMNRC  IREF   ICAS  NREF   VSS  sky130_fd_pr__nfet_01v8 W=1.2 L=0.4 nf=1
++ ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMNR   NREF   IREF  VSS    VSS  sky130_fd_pr__nfet_01v8 W=12 L=5 nf=2
++ ad=1.74 as=3.48 pd=12.58 ps=25.16                  $ 60 um2 for 0.5% sigma
+
+* -----------------------------------------------------------------------------
+* Cascode bias
+* -----------------------------------------------------------------------------
+
+* MNB2 copies the cascode at a quarter of its current and MNB1 runs in triode
+* in place of the mirror, so VCAS tracks the cascode's body effect and the
+* mirror's saturation voltage over process and temperature.
+XMNB2  ICAS   ICAS  NBIAS  VSS  sky130_fd_pr__nfet_01v8 W=1.2 L=0.4 nf=1
++ ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMNB1  NBIAS  ICAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.5 L=5.5 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58                  $ mirror VDS 75 mV over VDSsat
+
+* -----------------------------------------------------------------------------
+* Outputs
+* -----------------------------------------------------------------------------
+
+XMNC0  IOUT0  ICAS  NOUT0  VSS  sky130_fd_pr__nfet_01v8 W=1.2 L=0.4 nf=1
++ ad=0.348 as=0.348 pd=2.98 ps=2.98                  $ one narrow drain, pin 2.4 fF
+XMN0   NOUT0  IREF  VSS    VSS  sky130_fd_pr__nfet_01v8 W=12 L=5 nf=2
++ ad=1.74 as=3.48 pd=12.58 ps=25.16                  $ 60 um2 for 0.5% sigma
+
+XMNC1  IOUT1  ICAS  NOUT1  VSS  sky130_fd_pr__nfet_01v8 W=1.2 L=0.4 nf=1
++ ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMN1   NOUT1  IREF  VSS    VSS  sky130_fd_pr__nfet_01v8 W=12 L=5 nf=2
++ ad=1.74 as=3.48 pd=12.58 ps=25.16
+
+XMNC2  IOUT2  ICAS  NOUT2  VSS  sky130_fd_pr__nfet_01v8 W=1.2 L=0.4 nf=1
++ ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMN2   NOUT2  IREF  VSS    VSS  sky130_fd_pr__nfet_01v8 W=12 L=5 nf=2
++ ad=1.74 as=3.48 pd=12.58 ps=25.16
+
+XMNC3  IOUT3  ICAS  NOUT3  VSS  sky130_fd_pr__nfet_01v8 W=1.2 L=0.4 nf=1
++ ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMN3   NOUT3  IREF  VSS    VSS  sky130_fd_pr__nfet_01v8 W=12 L=5 nf=2
++ ad=1.74 as=3.48 pd=12.58 ps=25.16
+
+XMNC4  IOUT4  ICAS  NOUT4  VSS  sky130_fd_pr__nfet_01v8 W=1.2 L=0.4 nf=1
++ ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMN4   NOUT4  IREF  VSS    VSS  sky130_fd_pr__nfet_01v8 W=12 L=5 nf=2
++ ad=1.74 as=3.48 pd=12.58 ps=25.16
+
+XMNC5  IOUT5  ICAS  NOUT5  VSS  sky130_fd_pr__nfet_01v8 W=1.2 L=0.4 nf=1
++ ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMN5   NOUT5  IREF  VSS    VSS  sky130_fd_pr__nfet_01v8 W=12 L=5 nf=2
++ ad=1.74 as=3.48 pd=12.58 ps=25.16
+
+XMNC6  IOUT6  ICAS  NOUT6  VSS  sky130_fd_pr__nfet_01v8 W=1.2 L=0.4 nf=1
++ ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMN6   NOUT6  IREF  VSS    VSS  sky130_fd_pr__nfet_01v8 W=12 L=5 nf=2
++ ad=1.74 as=3.48 pd=12.58 ps=25.16
+
+XMNC7  IOUT7  ICAS  NOUT7  VSS  sky130_fd_pr__nfet_01v8 W=1.2 L=0.4 nf=1
++ ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMN7   NOUT7  IREF  VSS    VSS  sky130_fd_pr__nfet_01v8 W=12 L=5 nf=2
++ ad=1.74 as=3.48 pd=12.58 ps=25.16
+
+* -----------------------------------------------------------------------------
+* Decoupling
+* -----------------------------------------------------------------------------
+
+* No series resistor. Each diode and its capacitor set a 2 to 5 MHz corner,
+* so the bias follows the core on wake-up without a bypass.
+XCGN1  IREF   VSS   sky130_fd_pr__cap_mim_m3_1 w=24 l=24    $ VGN corner 2.5 to 3.5 MHz
+XCGN2  IREF   VSS   sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+XCCAS  ICAS   VSS   sky130_fd_pr__cap_mim_m3_1 w=13 l=13    $ VCAS corner 2.3 to 4.7 MHz
+
+* -----------------------------------------------------------------------------
+* Power-down clamps
+* -----------------------------------------------------------------------------
+
+XMPDN  IREF   PDH   VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                $ long L for ff_hot leakage
+XMPDC  ICAS   PDH   VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* -----------------------------------------------------------------------------
+* Wire-load estimates
+* -----------------------------------------------------------------------------
+
+Cw_IREF   IREF   VSS  30f                            $ route from the core
+Cw_VGN    IREF   VSS  20f                            $ gate bus along the sinks
+Cw_ICAS   ICAS   VSS  30f
+Cw_VCAS   ICAS   VSS  20f
+Cw_IOUT0  IOUT0  VSS  1f                             $ short pin wire
+Cw_IOUT1  IOUT1  VSS  1f
+Cw_IOUT2  IOUT2  VSS  1f
+Cw_IOUT3  IOUT3  VSS  1f
+Cw_IOUT4  IOUT4  VSS  1f
+Cw_IOUT5  IOUT5  VSS  1f
+Cw_IOUT6  IOUT6  VSS  1f
+Cw_IOUT7  IOUT7  VSS  1f
+
+.ends okabias_sinks
