@@ -1,0 +1,82 @@
+* =============================================================================
+* okabias_startup.spice   Start-up, VG kick and power-down buffer
+* =============================================================================
+
+.subckt okabias_startup VDD VSS PD VA VG PDH PDL
+
+* -----------------------------------------------------------------------------
+* Power-down buffer
+* -----------------------------------------------------------------------------
+
+XMNB1  PDL   PD    VSS   VSS   sky130_fd_pr__nfet_01v8 W=1    L=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ 0.25 pF in about 10 ns at ss_cold
+XMPB1  PDL   PD    VDD   VDD   sky130_fd_pr__pfet_01v8 W=3    L=0.5 nf=1 ad=0.87   as=0.87   pd=6.58  ps=6.58
+XMNB2  PDH   PDL   VSS   VSS   sky130_fd_pr__nfet_01v8 W=1    L=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMPB2  PDH   PDL   VDD   VDD   sky130_fd_pr__pfet_01v8 W=3    L=0.5 nf=1 ad=0.87   as=0.87   pd=6.58  ps=6.58
+
+* vg pull-up
+XMPU   VG    PDL   VDD   VDD   sky130_fd_pr__pfet_01v8 W=4    L=0.5 nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58   $ outruns the amplifier output
+
+* -----------------------------------------------------------------------------
+* Replica pnp and comparator
+* -----------------------------------------------------------------------------
+
+XMPS   VE    VG    VDD   VDD   sky130_fd_pr__pfet_01v8 W=3    L=3   nf=1 ad=0.87   as=0.87   pd=6.58  ps=6.58   $ about 1/20 of MPA, narrow-width shift included
+XQS    VSS   VSS   VE    sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* The pair gates follow VA and VE, which sit at VSS in power-down.  The tail
+* is off then, so the pair carries nothing.
+XMPT   TAIL  VG    VDD   VDD   sky130_fd_pr__pfet_01v8 W=2    L=6   nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ about 1/60 of the branch
+XMPI1  DN    VA    TAIL  TAIL  sky130_fd_pr__pfet_01v8_lvt W=4 L=4  nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58   $ lvt for headroom at ss_cold
+XMPI2  SENSE VE    TAIL  TAIL  sky130_fd_pr__pfet_01v8_lvt W=4 L=4  nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMNL1  DN    DN    VSS   VSS   sky130_fd_pr__nfet_01v8 W=1    L=4   nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNL2  SENSE DN    VSS   VSS   sky130_fd_pr__nfet_01v8 W=1    L=4   nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
+
+* hysteresis
+* A second copy of the VA side joins SENSE while kicking, so the kick holds
+* until QA carries two to three times the replica current, and re-arms only
+* when QA falls below it.
+XMNL3  HYS   DN    VSS   VSS   sky130_fd_pr__nfet_01v8 W=1    L=4   nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNH   SENSE KICK  HYS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* -----------------------------------------------------------------------------
+* Kick
+* -----------------------------------------------------------------------------
+
+* The stack holds KICK high with no core current, so the kick needs no bias.
+* KICK is analog, so the kick fades as QA takes up current and the amplifier
+* takes over without a step in VG.
+XMPW1  WK1   PDH   VDD   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=20  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ under 0.1 uA
+XMPW2  WK2   PDH   WK1   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=20  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMPW3  WK3   PDH   WK2   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=20  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMPW4  WK4   PDH   WK3   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=20  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMPW5  WK5   PDH   WK4   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=20  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMPW6  WK6   PDH   WK5   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=20  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMPW7  WK7   PDH   WK6   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=20  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMPW8  KICK  PDH   WK7   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=20  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMNS   KICK  SENSE VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=15  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ slow release
+XMNKV  VG    KICK  VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=2   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ limited so the amplifier can follow
+
+* release boost
+* PDL lifts KICK on release, so the kick starts before the weak stack has
+* charged the node. The stack still holds the kick at DC.
+XCB    KICK  PDL   sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+
+* power-down clamps
+XMNC1  KICK  PDH   VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=1   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMNC2  SENSE PDH   VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=1   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMNC3  DN    PDH   VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=1   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* -----------------------------------------------------------------------------
+* Wire loads
+* -----------------------------------------------------------------------------
+
+* wire-load estimates
+Cw_pdh   PDH   VSS  40f
+Cw_pdl   PDL   VSS  40f
+Cw_kick  KICK  VSS  3f
+Cw_sense SENSE VSS  2f
+Cw_dn    DN    VSS  2f
+Cw_tail  TAIL  VSS  2f
+Cw_ve    VE    VSS  3f
+
+.ends okabias_startup
