@@ -29,18 +29,17 @@ wrdata dc_op.txt i(v.xb.xp.xpr.vs0) i(v.xb.xp.xpr.vs1) i(v.xb.xp.xpr.vs2) i(v.xb
 + v(xb.xp.pin0) v(xb.xp.pin1) v(xb.xp.pin2) v(xb.xp.pin3)
 + v(xb.xp.pin4) v(xb.xp.pin5) v(xb.xp.pin6) v(xb.xp.pin7)
 
+* compliance sweep of every pin together
+dc vforce 0.5 $top 0.02
+wrdata dc_sweep.txt i(v.xf.xp.xpr.vs0) i(v.xf.xp.xpr.vs1) i(v.xf.xp.xpr.vs2) i(v.xf.xp.xpr.vs3)
++ i(v.xf.xp.xpr.vs4) i(v.xf.xp.xpr.vs5) i(v.xf.xp.xpr.vs6) i(v.xf.xp.xpr.vs7)
+
 * settled transient from power-up
 save i(v.xb.xp.xpr.vs0) i(v.xb.xp.xpr.vs1) i(v.xb.xp.xpr.vs2) i(v.xb.xp.xpr.vs3)
 + i(v.xb.xp.xpr.vs4) i(v.xb.xp.xpr.vs5) i(v.xb.xp.xpr.vs6) i(v.xb.xp.xpr.vs7)
 tran 20n 60u
 wrdata dc_tran.txt i(v.xb.xp.xpr.vs0) i(v.xb.xp.xpr.vs1) i(v.xb.xp.xpr.vs2) i(v.xb.xp.xpr.vs3)
 + i(v.xb.xp.xpr.vs4) i(v.xb.xp.xpr.vs5) i(v.xb.xp.xpr.vs6) i(v.xb.xp.xpr.vs7)
-
-* compliance sweep of every pin together
-save all
-dc vforce 0.5 $top 0.02
-wrdata dc_sweep.txt i(v.xf.xp.xpr.vs0) i(v.xf.xp.xpr.vs1) i(v.xf.xp.xpr.vs2) i(v.xf.xp.xpr.vs3)
-+ i(v.xf.xp.xpr.vs4) i(v.xf.xp.xpr.vs5) i(v.xf.xp.xpr.vs6) i(v.xf.xp.xpr.vs7)
 .endc
 
 .end

@@ -1,0 +1,116 @@
+* =============================================================================
+* okabias_amp.spice   Folded-cascode Miller error amplifier
+* =============================================================================
+
+.subckt okabias_amp VDD VSS PDH PDL INP INN OUT BIAS
+
+* -----------------------------------------------------------------------------
+* BIAS low-pass
+* -----------------------------------------------------------------------------
+
+* Every copy of BIAS, the tail included, sees it through a low-pass referred
+* to VDD.  Unfiltered, VG reaches the load XMN7 through VBN and acts as a
+* negative conductance at OUT that cancels most of gm of XMP6 and collapses
+* the phase margin.  The tail shares the filter so that it never lags the
+* sinks on a fast start, which starves the pair and latches OUT high.
+* Three L=8 devices stand in series because W=0.42 L=20 returns NaN in the
+* ss model.
+XMF1   BIAS PDL   BF1   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMF2   BF1  PDL   BF2   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMF3   BF2  PDL   BIASF VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCF    VDD  BIASF VDD  VDD  sky130_fd_pr__pfet_01v8 W=20 L=10 nf=1
++ ad=5.8 as=5.8 pd=40.58 ps=40.58                     $ up to 1.7 pF of gate
+
+* -----------------------------------------------------------------------------
+* Input pair and tail
+* -----------------------------------------------------------------------------
+
+XMT    CS   BIASF VDD  VDD  sky130_fd_pr__pfet_01v8 W=60 L=2 nf=10
++ ad=8.7 as=10.44 pd=62.9 ps=75.48                    $ 10 uA, fingers as XMBN
+
+* The pair sits in its own well on CS, so its threshold carries no body effect.
+XMI1   D1   INP   CS   CS   sky130_fd_pr__pfet_01v8_lvt W=48 L=5 nf=4
++ ad=6.96 as=10.44 pd=49.16 ps=73.74                  $ 240 um2 for 0.7 mV sigma
+XMI2   D2   INN   CS   CS   sky130_fd_pr__pfet_01v8_lvt W=48 L=5 nf=4
++ ad=6.96 as=10.44 pd=49.16 ps=73.74
+
+* -----------------------------------------------------------------------------
+* Folded cascode and PMOS mirror load
+* -----------------------------------------------------------------------------
+
+XMN1   D1   VBN   VSS  VSS  sky130_fd_pr__nfet_01v8 W=13 L=4 nf=13
++ ad=2.03 as=2.03 pd=18.06 ps=18.06                   $ 6.5 uA, long for low noise
+XMN2   D2   VBN   VSS  VSS  sky130_fd_pr__nfet_01v8 W=13 L=4 nf=13
++ ad=2.03 as=2.03 pd=18.06 ps=18.06
+XMC1   O1   VBC   D1   VSS  sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58                     $ 1.5 uA folded
+XMC2   MG   VBC   D2   VSS  sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP3   MG   MG    VDD  VDD  sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP4   O1   MG    VDD  VDD  sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* -----------------------------------------------------------------------------
+* Output stage
+* -----------------------------------------------------------------------------
+
+* XMP6 is four times XMP4 while XMN7 takes six units of XMNB, so with equal
+* inputs the output sinks and pulls VG down.  Below pnp conduction the taps
+* are equal, so the amplifier then helps the start-up instead of fighting it.
+XMP6   OUT  O1    VDD  VDD  sky130_fd_pr__pfet_01v8 W=32 L=2 nf=4
++ ad=4.64 as=6.96 pd=33.16 ps=49.74                   $ 6.5 uA, fingers as XMP4
+XMN7   OUT  VBN   VSS  VSS  sky130_fd_pr__nfet_01v8 W=12 L=4 nf=12
++ ad=1.74 as=2.03 pd=15.48 ps=18.06
+
+* Miller capacitor with its zero moved into the left half plane
+XRZ    O1   CZ    VSS  sky130_fd_pr__res_high_po W=1.41 L=95    $ 22 kOhm, above 1/gm of XMP6
+XCC    CZ   OUT   sky130_fd_pr__cap_mim_m3_1 W=40 L=40        $ 3.2 pF, bottom plate on OUT
+
+* -----------------------------------------------------------------------------
+* Bias diodes
+* -----------------------------------------------------------------------------
+
+XMBN   VBN  BIASF VDD  VDD  sky130_fd_pr__pfet_01v8 W=6 L=2 nf=1
++ ad=1.74 as=1.74 pd=12.58 ps=12.58                   $ 1 uA
+XMNB   VBN  VBN   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2 L=4 nf=2
++ ad=0.29 as=0.58 pd=2.58 ps=5.16                     $ 1 um fingers, as the copies
+XMBC   VBC  BIASF VDD  VDD  sky130_fd_pr__pfet_01v8 W=6 L=2 nf=1
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMNBC  VBC  VBC   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                     $ leaves about 0.2 V across XMN1
+
+* -----------------------------------------------------------------------------
+* Power-down
+* -----------------------------------------------------------------------------
+
+XSN1   VBN  PDH   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSN2   VBC  PDH   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSN3   CS   PDH   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSN4   D1   PDH   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSN5   D2   PDH   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSP1   MG   PDL   VDD  VDD  sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSP2   O1   PDL   VDD  VDD  sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSP3   BIASF PDL  VDD  VDD  sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* -----------------------------------------------------------------------------
+* Wire loads
+* -----------------------------------------------------------------------------
+
+* wire-load estimates
+Cw_o1    O1   VSS  5f
+Cw_mg    MG   VSS  5f
+Cw_cs    CS   VSS  5f
+
+.ends okabias_amp
