@@ -76,11 +76,15 @@ XMN7   NOUT7  IREF  VSS    VSS  sky130_fd_pr__nfet_01v8 W=12 L=5 nf=2
 * Decoupling
 * -----------------------------------------------------------------------------
 
-* No series resistor. Each diode and its capacitor set a 2 to 5 MHz corner,
-* so the bias follows the core on wake-up without a bypass.
-XCGN1  IREF   VSS   sky130_fd_pr__cap_mim_m3_1 w=24 l=24    $ VGN corner 2.5 to 3.5 MHz
-XCGN2  IREF   VSS   sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-XCCAS  ICAS   VSS   sky130_fd_pr__cap_mim_m3_1 w=13 l=13    $ VCAS corner 2.3 to 4.7 MHz
+* No series resistor.  Each diode and its capacitor set a corner near
+* 0.8 MHz, below the core loop's crossover, where VG tracks the supply least
+* well.  The bias still follows the core within about 2 us on wake-up, so no
+* bypass is built.
+XCGN1  IREF  VSS  sky130_fd_pr__cap_mim_m3_1 W=46 L=46     $ VGN corner near 0.8 MHz, under the loop crossover
+XCGN2  IREF  VSS  sky130_fd_pr__cap_mim_m3_1 W=46 L=46
+XCGN3  IREF  VSS  sky130_fd_pr__cap_mim_m3_1 W=46 L=46
+XCGN4  IREF  VSS  sky130_fd_pr__cap_mim_m3_1 W=46 L=46
+XCCAS  ICAS  VSS  sky130_fd_pr__cap_mim_m3_1 W=29 L=29     $ VCAS corner near 0.8 MHz
 
 * -----------------------------------------------------------------------------
 * Power-down clamps
