@@ -35,6 +35,7 @@ XQB8  VSS  VSS  EB  sky130_fd_pr__pnp_05v5_W3p40L3p40
 * Resistors
 * -----------------------------------------------------------------------------
 
+* ---- resistor strings typed out by spice/resistor_strings.py, begin
 * R1 and R2 are strings of one unit segment (W=1.41 L=10.9, about 2.7 kOhm),
 * so the heads scale with the bodies.  The segment length sets IREF near
 * 9.9 uA at tt, and R2/R1 = 52/4 = 13 gives the least drift over
@@ -156,6 +157,7 @@ XR2B_49   r2b_48  r2b_49  VSS  sky130_fd_pr__res_high_po W=1.41 L=10.9
 XR2B_50   r2b_49  r2b_50  VSS  sky130_fd_pr__res_high_po W=1.41 L=10.9
 XR2B_51   r2b_50  r2b_51  VSS  sky130_fd_pr__res_high_po W=1.41 L=10.9
 XR2B_52   r2b_51  VSS     VSS  sky130_fd_pr__res_high_po W=1.41 L=10.9
+* ---- resistor strings typed out by spice/resistor_strings.py, end
 
 * -----------------------------------------------------------------------------
 * Error amplifier
