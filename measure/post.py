@@ -223,6 +223,15 @@ def loop():
     print_figure("lf_gain_db", float(20 * np.log10(abs(gain[0]))))
 
 
+def loop_plain():
+    table, path = _load("loop_plain.txt")
+    freq = table["scale"].real
+    gain = -vector(table, "v(vga)", path) / vector(table, "v(vg)", path)
+    margin, crossover = figures.phase_margin(freq, gain)
+    print_figure("pm_deg", margin)
+    print_figure("fc_mhz", crossover / 1e6)
+
+
 # -----------------------------------------------------------------------------
 # noise
 # -----------------------------------------------------------------------------
@@ -252,7 +261,7 @@ def noise():
 
 BENCHES = {"dc": dc, "tempco": tempco, "mismatch": mismatch, "psrr": psrr,
            "wakeup": wakeup, "idd": idd, "pd": pd, "startup": startup, "loop": loop,
-           "noise": noise}
+           "loop_plain": loop_plain, "noise": noise}
 
 
 def main(argv):

@@ -280,6 +280,16 @@ def test_loop_from_double_injection(run_folder, capsys):
     assert values["lf_gain_db"][0] == pytest.approx(60.0, abs=0.01)
 
 
+def test_loop_plain_break(run_folder, capsys):
+    freq = np.logspace(0, 9, 1801)
+    gain = 1000.0 / (1 + 1j * freq / 1e3) / (1 + 1j * freq / 1e6)
+    vg = np.ones_like(freq, dtype=complex)
+    write_table(run_folder / "loop_plain.txt", "frequency", freq, {"v(vga)": -gain * vg, "v(vg)": vg})
+    post.loop_plain()
+    x = np.sqrt((np.sqrt(5) - 1) / 2)
+    assert _figures(capsys)["fc_mhz"][0] == pytest.approx(x, rel=3e-3)
+
+
 def test_noise_total_and_contributions(run_folder, capsys):
     write_table(run_folder / "noise_devices.txt", "frequency", [1e4],
                 {"frequency": [1e4], "inoise_spectrum": [1e-9],
