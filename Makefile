@@ -8,7 +8,7 @@ CONFIG   := signoff/okabias.toml
 BENCHES  := dc tempco psrr wakeup idd pd startup loop noise amp
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all typical test pytest tools setup lock plots clean
+.PHONY: all typical test pytest tools setup blocks lock plots clean
 
 all: typical
 
@@ -53,6 +53,10 @@ test: setup
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
+
+# block testbenches and the plain-break comparison, typical corner
+blocks: setup
+	signoff sim $(CONFIG) startup_block sinks_block loop_plain loop --corner tt --out build/blocks
 
 lock:
 	signoff lock
