@@ -25,6 +25,27 @@ XCF    VDD  BIASF VDD  VDD  sky130_fd_pr__pfet_01v8 W=20 L=10 nf=1
 + ad=5.8 as=5.8 pd=40.58 ps=40.58                     $ up to 1.7 pF of gate
 
 * -----------------------------------------------------------------------------
+* Start-up bypass
+* -----------------------------------------------------------------------------
+
+* The filter leaves BIASF at VDD for several microseconds after release,
+* because its NMOS devices stop conducting within a threshold of VDD, so the
+* tail and XMN7 stayed off while the kick pulled VG down.  ZN is high while
+* VBN carries no bias.  XMFD then ties BIASF to VG, and XMSK charges the gate
+* load on VBN with five times the diode current.  XMZD pulls ZN to VSS once
+* the bias is up, and all three are off at the operating point.
+XMZU   ZN   PDH   VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                 $ 0.3 to 0.8 uA
+XMZD   ZN   VBN   VSS  VSS  sky130_fd_pr__nfet_01v8 W=4 L=4 nf=4
++ ad=0.58 as=0.87 pd=5.16 ps=7.74                     $ 2 uA, twice XMZU at ff_hot
+XMFD   BIAS ZN    BIASF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBK   VBK  BIASF VDD  VDD  sky130_fd_pr__pfet_01v8 W=30 L=2 nf=5
++ ad=5.22 as=5.22 pd=37.74 ps=37.74                   $ five times XMBN
+XMSK   VBK  ZN    VBN  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* -----------------------------------------------------------------------------
 * Input pair and tail
 * -----------------------------------------------------------------------------
 
@@ -58,13 +79,20 @@ XMP4   O1   MG    VDD  VDD  sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1
 * Output stage
 * -----------------------------------------------------------------------------
 
-* XMP6 is four times XMP4 while XMN7 takes six units of XMNB, so with equal
-* inputs the output sinks and pulls VG down.  Below pnp conduction the taps
-* are equal, so the amplifier then helps the start-up instead of fighting it.
-XMP6   OUT  O1    VDD  VDD  sky130_fd_pr__pfet_01v8 W=32 L=2 nf=4
+* XMP6 is four times XMP4 and XMN7 takes six units of XMNB, so the stage
+* balances at equal inputs.
+* XMPL lets XMP6 source at most about four times the core current at the
+* present VG.  After a collapse VG is high, so XMP6 can no longer hold it
+* against the kick, whatever charge O1 has kept.  XMON holds O1 at OUT while the bias is
+* absent, so XMP6 starts from its balance point when the bias returns.
+XMPL   SP6  BIAS  VDD  VDD  sky130_fd_pr__pfet_01v8 W=120 L=1 nf=8
++ ad=17.4 as=21.75 pd=122.32 ps=152.9                 $ deep triode at 6.5 uA
+XMP6   OUT  O1    SP6  VDD  sky130_fd_pr__pfet_01v8 W=32 L=2 nf=4
 + ad=4.64 as=6.96 pd=33.16 ps=49.74                   $ 6.5 uA, fingers as XMP4
 XMN7   OUT  VBN   VSS  VSS  sky130_fd_pr__nfet_01v8 W=12 L=4 nf=12
 + ad=1.74 as=2.03 pd=15.48 ps=18.06
+XMON   O1   ZN    OUT  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Miller capacitor with its zero moved into the left half plane
 XRZ    O1   CZ    VSS  sky130_fd_pr__res_high_po W=1.41 L=95    $ 22 kOhm, above 1/gm of XMP6
@@ -102,6 +130,8 @@ XSP1   MG   PDL   VDD  VDD  sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1
 XSP2   O1   PDL   VDD  VDD  sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSP3   BIASF PDL  VDD  VDD  sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSN7   ZN   PDH   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * -----------------------------------------------------------------------------

@@ -20,14 +20,16 @@ XMPU   VG    PDL   VDD   VDD   sky130_fd_pr__pfet_01v8 W=4    L=0.5 nf=1 ad=1.16
 * Replica pnp and comparator
 * -----------------------------------------------------------------------------
 
-XMPS   VE    VG    VDD   VDD   sky130_fd_pr__pfet_01v8 W=3    L=3   nf=1 ad=0.87   as=0.87   pd=6.58  ps=6.58   $ about 1/20 of MPA, narrow-width shift included
+XMPS   VE    VG    VDD   VDD   sky130_fd_pr__pfet_01v8 W=3    L=4   nf=1 ad=0.87   as=0.87   pd=6.58  ps=6.58   $ about 1/30 of MPA, narrow-width shift included
 XQS    VSS   VSS   VE    sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * The pair gates follow VA and VE, which sit at VSS in power-down.  The tail
-* is off then, so the pair carries nothing.
-XMPT   TAIL  VG    VDD   VDD   sky130_fd_pr__pfet_01v8 W=2    L=6   nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ about 1/60 of the branch
-XMPI1  DN    VA    TAIL  TAIL  sky130_fd_pr__pfet_01v8_lvt W=4 L=4  nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58   $ lvt for headroom at ss_cold
-XMPI2  SENSE VE    TAIL  TAIL  sky130_fd_pr__pfet_01v8_lvt W=4 L=4  nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58
+* is off then, so the pair carries nothing.  The pair is narrow because TAIL
+* charges from VSS on the tail copy, and a wide pair let VG pass the
+* operating point before the comparator woke.
+XMPT   TAIL  VG    VDD   VDD   sky130_fd_pr__pfet_01v8 W=1    L=6   nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ about 1/75 of the branch
+XMPI1  DN    VA    TAIL  TAIL  sky130_fd_pr__pfet_01v8_lvt W=1 L=4  nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ lvt for headroom at ss_cold
+XMPI2  SENSE VE    TAIL  TAIL  sky130_fd_pr__pfet_01v8_lvt W=1 L=4  nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMNL1  DN    DN    VSS   VSS   sky130_fd_pr__nfet_01v8 W=1    L=4   nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMNL2  SENSE DN    VSS   VSS   sky130_fd_pr__nfet_01v8 W=1    L=4   nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
@@ -44,22 +46,14 @@ XMNH   SENSE KICK  HYS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12
 
 * The stack holds KICK high with no core current, so the kick needs no bias.
 * KICK is analog, so the kick fades as QA takes up current and the amplifier
-* takes over without a step in VG.
-XMPW1  WK1   PDH   VDD   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=20  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ under 0.1 uA
-XMPW2  WK2   PDH   WK1   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=20  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMPW3  WK3   PDH   WK2   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=20  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMPW4  WK4   PDH   WK3   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=20  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMPW5  WK5   PDH   WK4   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=20  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMPW6  WK6   PDH   WK5   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=20  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMPW7  WK7   PDH   WK6   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=20  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMPW8  KICK  PDH   WK7   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=20  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMNS   KICK  SENSE VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=15  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ slow release
-XMNKV  VG    KICK  VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=2   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ limited so the amplifier can follow
-
-* release boost
-* PDL lifts KICK on release, so the kick starts before the weak stack has
-* charged the node. The stack still holds the kick at DC.
-XCB    KICK  PDL   sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+* takes over without a step in VG.  Two devices and no boost capacitor keep
+* the node light, so KICK rises within about 0.5 us of release, re-arms as
+* quickly after a collapse, and starts the core before a 5 us ramp to 1.8 V
+* has ended.
+XMPW1  WK1   PDH   VDD   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=20  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ 0.16 to 0.42 uA
+XMPW2  KICK  PDH   WK1   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=20  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMNS   KICK  SENSE VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=2   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ small gate on SENSE
+XMNKV  VG    KICK  VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=8   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ about 6 uA, VG falls in 0.7 us
 
 * power-down clamps
 XMNC1  KICK  PDH   VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=1   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
