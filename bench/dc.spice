@@ -34,7 +34,10 @@ dc vforce 0.5 $top 0.02
 wrdata dc_sweep.txt i(v.xf.xp.xpr.vs0) i(v.xf.xp.xpr.vs1) i(v.xf.xp.xpr.vs2) i(v.xf.xp.xpr.vs3)
 + i(v.xf.xp.xpr.vs4) i(v.xf.xp.xpr.vs5) i(v.xf.xp.xpr.vs6) i(v.xf.xp.xpr.vs7)
 
-* settled transient from power-up
+* settled transient from power-up.  Gear integration, because the
+* trapezoidal rule leaves a sample-to-sample ringing of about 0.1% after the
+* start that would pass for an unsettled output.
+option method=gear
 save i(v.xb.xp.xpr.vs0) i(v.xb.xp.xpr.vs1) i(v.xb.xp.xpr.vs2) i(v.xb.xp.xpr.vs3)
 + i(v.xb.xp.xpr.vs4) i(v.xb.xp.xpr.vs5) i(v.xb.xp.xpr.vs6) i(v.xb.xp.xpr.vs7)
 tran 20n 60u
