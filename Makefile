@@ -3,6 +3,7 @@
 # =============================================================================
 
 VENV     := build/venv
+BOOT_PYTHON ?= python3
 PYTHON   := $(VENV)/bin/python3
 CONFIG   := signoff/okabias.toml
 BENCHES  := dc tempco psrr wakeup idd pd startup loop noise amp
@@ -23,7 +24,7 @@ tools:
 	@command -v signoff >/dev/null 2>&1 || { echo "error: signoff is not on PATH" >&2; exit 1; }
 
 $(VENV)/done: requirements.txt
-	python3 -m venv $(VENV)
+	$(BOOT_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --upgrade pip
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@

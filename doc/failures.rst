@@ -41,7 +41,17 @@ A W=1.5 L=0.5 output cascode gave 2.49 fF at the pin at ss_cold against the
 the same aspect gives 2.24 to 2.36 fF. Its lower output resistance moved the
 block's own low-frequency supply sensitivity from about -52 to -45 dB.
 
-2.3 Slow settling from the block testbench's own bias
+2.3 Supply sensitivity near the loop crossover
+----------------------------------------------
+
+With the sink bias filter corner at 2.5 to 3.5 MHz, the macro's supply
+sensitivity peaked at -6.3 dB near 3 MHz at tt and -3.6 dB at ss_cold,
+against -10 dB. Around the loop's crossover VG follows the supply least
+well, and the filter passed that band to the outputs. Four 46 x 46 um MIM
+capacitors on VGN and one 29 x 29 um on VCAS move both corners near 0.8 MHz,
+and the worst figure becomes -12.8 dB at ss_cold.
+
+2.4 Slow settling from the block testbench's own bias
 -----------------------------------------------------
 
 A separate 2.5 uA diode for ICAS in the block testbench slewed its large gate
@@ -49,10 +59,71 @@ slowly and made the outputs settle in 0.85 us. Feeding ICAS from a
 quarter-width copy on the same gate as IREF, as the core does, gives 0.62 to
 0.69 us.
 
-3. Start-up block
+3. Core and error amplifier
+===========================
+
+3.1 Operating point on the zero-current state
+---------------------------------------------
+
+Before the start-up block was joined, .op landed on the zero-current state at
+tt and ff_hot because, with equal taps, the amplifier drove VG up. The output
+stage was then sized to sink at equal inputs (XMP6 four times XMP4 against
+six units in XMN7), so below pnp conduction the amplifier helps the start-up.
+
+3.2 Output-stage load biased from VG
+------------------------------------
+
+Phase margin was -52 and then 14 degrees. The NMOS load of the output stage
+took its bias from a copy of VG, which acts as a negative conductance of
+about 0.8 gm of XMP6 at the output. Holding its gate at a fixed voltage gave
+102 degrees, which confirmed the cause. The bias copies now see VG through a
+low-pass filter referred to VDD, and the Miller capacitor has a series
+resistor.
+
+3.3 Bias filter referred to VSS
+-------------------------------
+
+The first filter sat on VBN with its capacitor to VSS, and its pass devices,
+gated by PDL, coupled the supply into it. Low-frequency supply sensitivity
+was -31 dB. The filter moved to the BIAS side, with its capacitance to VDD.
+
+3.4 Long narrow nfet returned NaN
+---------------------------------
+
+An nfet_01v8 of W=0.42 L=20 returned NaN in the ss model and the operating
+point failed. Three L=8 devices in series replace it.
+
+3.5 Mirror ratios off by 10%
+----------------------------
+
+Unequal finger widths inside the amplifier's mirrors gave 7.96 uA in the
+folding sinks against 7.1 uA planned. Every mirror now has equal fingers.
+
+3.6 Bias filter left the amplifier unbiased after release
+---------------------------------------------------------
+
+The filter's NMOS pass devices stop conducting within a threshold of VDD, so
+BIASF stayed near VDD for about 5 us after power-down was released. The tail
+and output-stage load were off while the kick pulled VG down, and the outputs
+overshot to 28 uA, collapsed to 0.2 uA and were kicked again (16.5 us to
+settle at tt). A node ZN, pulled up weakly and pulled down once VBN is
+biased, now ties BIASF to VG and boosts VBN until the amplifier has its
+bias. PMOS pass devices were tried first and still took about 3 us, because
+of body effect.
+
+3.7 Output stage held VG against the kick
+-----------------------------------------
+
+After the start-up case with VG held at 5 uA, the amplifier lost its bias
+with its first-stage output stored low, and XMP6 held VG near 1.5 V against
+the kick for hundreds of microseconds. A W=120 L=1 PMOS on VG in series with
+XMP6 limits the output stage to about four times the core current, and ZN
+joins the first-stage output to VG while the amplifier has no bias.
+
+4. Start-up block
 =================
 
-3.1 Pull-up current flowed back through the comparator pair
+4.1 Pull-up current flowed back through the comparator pair
 -----------------------------------------------------------
 
 With the default pull-up on the mirror output of the comparator, its current
@@ -60,14 +131,14 @@ ran backwards through the input pair into the diode side, and the node sat
 at 0.7 V with no kick. The pull-up now acts on the kick node, and the
 comparator output pulls that node down through its own NMOS.
 
-3.2 Hysteresis device never released
+4.2 Hysteresis device never released
 ------------------------------------
 
 Hysteresis built as a W=0.42 L=20 pull-down sank about 1 uA, more than the
 comparator tail, so the kick never released. A switched second copy of the
 comparator mirror current replaces it.
 
-3.3 Relaxation oscillation with a digital kick
+4.3 Relaxation oscillation with a digital kick
 ----------------------------------------------
 
 A strong kick that snapped on and off beat against the core with a period of
@@ -75,34 +146,66 @@ A strong kick that snapped on and off beat against the core with a period of
 The kick is now an analog pull-down of limited strength whose gate follows
 the comparator, with a slow release.
 
-3.4 Replica and comparator currents over budget
+4.4 Replica and comparator currents over budget
 -----------------------------------------------
 
 The W=3 L=2 replica feed carried 1/13.7 of MPA's current and the W=1 L=2
 comparator tail 1/23, because of the narrow-width effect, for 1.29 uA in all.
-The replica feed is now W=3 L=3 and the tail W=2 L=6, for about 0.6 uA.
+After the kick node was lightened (4.7) the block drew 1.08 uA at ff_hot. The
+replica feed is now W=3 L=4 (about 1/30 of MPA) and the tail W=1 L=6 (about
+1/75), for 0.57 to 0.92 uA.
 
-3.5 Wide replica feed coupled VG edges
+4.5 Wide replica feed coupled VG edges
 --------------------------------------
 
 A W=15 L=8 replica feed coupled VG's fall onto the replica emitter and took
 it to -0.29 V, which released the kick early. The small feed is kept.
 
-3.6 False release with a short comparator pair
+4.6 False release with a short comparator pair
 ----------------------------------------------
 
 An L=1 lvt pair released with VA equal to the replica emitter voltage. L=4
 removes the false trip.
 
-3.7 Slow kick after release
+4.7 Slow kick after release
 ---------------------------
 
-The series pull-up charged the kick node in about 3 us at ss_cold. A 14 x 14
-um MIM capacitor from PDL lifts the node at release; the series stack still
-holds the kick at DC.
+The series pull-up of eight W=0.42 L=20 devices charged the kick node in
+about 3 us at ss_cold, and a 14 x 14 um MIM capacitor from PDL was added to
+lift it at release. With the capacitor the node took nanoamperes into
+400 fF, so after a collapse outside a release the kick re-armed only after
+hundreds of microseconds, and the held start-up case stayed at zero. The
+capacitor is gone and the stack is two devices, so the kick node rises within
+about 0.5 us of release and re-arms as quickly after a collapse.
 
-3.8 Operating point failed at ss_cold
+4.8 Operating point failed at ss_cold
 -------------------------------------
 
 An nfet_01v8 of W=0.42 L=20 as the kick release device stopped the
 transient at t=0 with "timestep too small" at ss_cold. L=15 solves.
+
+4.9 Comparator released late
+----------------------------
+
+A W=4 lvt pair put about 0.27 pF on the comparator tail, so the kick
+released only after VG had passed the operating point, with a 130 uA
+overshoot. A W=1 pair wakes in time.
+
+5. Testbenches
+==============
+
+5.1 Compliance sweep after a transient landed on a false point
+--------------------------------------------------------------
+
+A .dc sweep run after the power-up transient in the same deck returned
+13 to 17 uA, while the same sweep run on its own, and .op with node sets
+taken from that point, both gave 9.85 uA. The sweep now runs before the
+transient.
+
+5.2 Trapezoidal ringing read as an unsettled output
+---------------------------------------------------
+
+After a start near the end of the 1.62 V supply ramp, the trapezoidal rule
+left a sample-to-sample ringing of about 0.1% on the outputs, while their
+mean was flat, and the dc testbench's settling check failed. The power-up
+transient of that testbench now uses Gear integration.
