@@ -209,3 +209,14 @@ After a start near the end of the 1.62 V supply ramp, the trapezoidal rule
 left a sample-to-sample ringing of about 0.1% on the outputs, while their
 mean was flat, and the dc testbench's settling check failed. The power-up
 transient of that testbench now uses Gear integration.
+
+5.3 Phase margin read from a lead at the crossover
+--------------------------------------------------
+
+With the Miller capacitor removed (the planted fault miller_missing), the
+loop gain fell through one near 6.6 MHz at tt with its phase at +91 degrees,
+after a climb from 0 degrees that a right-half-plane pole gives. The margin
+was taken as 180 degrees plus that phase, 271 degrees, so the stability row
+passed on a loop that is not stable. A phase lead at a falling crossover is
+now read as a lag of 360 degrees less the lead, which gives -89 degrees
+there, and a known-answer test with a right-half-plane pole holds it.

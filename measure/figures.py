@@ -135,7 +135,11 @@ def phase_margin(freq, gain):
     """Phase margin in degrees and crossover in Hz of a loop gain T.
 
     T is positive at low frequency for negative feedback.  The crossover is the
-    first fall of |T| through one.
+    first fall of |T| through one.  The phase is followed from the lowest
+    frequency.  A phase lead at a falling crossover cannot come from a loop
+    whose gain has only left-half-plane poles and zeros, so a phase above zero
+    there is read as a lag of 360 degrees less that lead, and the margin is
+    negative.
     """
     freq = _finite(freq, "frequency").astype(float)
     gain = _finite(gain, "loop gain").astype(complex)
@@ -155,6 +159,8 @@ def phase_margin(freq, gain):
     share = y0 / (y0 - y1)
     crossover = 10 ** (x0 + share * (x1 - x0))
     phase_at = phase[k] + share * (phase[k + 1] - phase[k])
+    if phase_at > 0.0:
+        phase_at -= 360.0
     return float(180.0 + phase_at), float(crossover)
 
 

@@ -135,6 +135,20 @@ def test_phase_margin_of_two_poles():
     assert margin == pytest.approx(expected, abs=0.1)
 
 
+def test_phase_margin_of_a_right_half_plane_pole():
+    # |T| falls as for two poles, but the pole at 1 kHz lies in the right
+    # half plane, so the phase climbs to nearly +90 degrees at the crossover
+    freq = np.logspace(0, 9, 2001)
+    s = 1j * freq
+    gain = 1e3 / ((1 - s / 1e3) * (1 + s / 1e6))
+    margin, crossover = figures.phase_margin(freq, gain)
+    x = np.sqrt((np.sqrt(5) - 1) / 2)
+    assert crossover == pytest.approx(x * 1e6, rel=2e-3)
+    lead = np.degrees(np.arctan(x * 1e3) - np.arctan(x))
+    assert margin == pytest.approx(180 + lead - 360, abs=0.1)
+    assert margin < 0
+
+
 def test_phase_margin_refuses_positive_feedback():
     freq = np.logspace(0, 9, 201)
     with pytest.raises(MeasureError):
