@@ -35,8 +35,9 @@ setup: tools $(VENV)/done
 # Main job: the macro at the typical corner
 # -----------------------------------------------------------------------------
 
+# Nominal devices only: the mismatch samples belong to the sign-off run.
 typical: setup
-	signoff sim $(CONFIG) $(BENCHES) --corner tt --out build/typical
+	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 --out build/typical
 	@cat build/typical/spec/table.md
 
 # -----------------------------------------------------------------------------

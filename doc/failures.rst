@@ -7,7 +7,8 @@ Okabias failures
 ================
 
 Each entry is a failure met in simulation while the macro was designed, with
-its cause and the change that fixed it. Figures are from the schematic.
+its cause and the change that fixed it, or the fixes tried where none was
+kept. Figures are from the schematic.
 
 1. Output load
 ==============
@@ -119,6 +120,55 @@ with its first-stage output stored low, and XMP6 held VG near 1.5 V against
 the kick for hundreds of microseconds. A W=120 L=1 PMOS on VG in series with
 XMP6 limits the output stage to about four times the core current, and ZN
 joins the first-stage output to VG while the amplifier has no bias.
+
+3.8 Amplifier offset holds the core in a low-current state (open)
+-----------------------------------------------------------------
+
+In the 30-sample dc run at ss_cold, sample 8 comes to rest at 4.8 uA at its
+operating point against 8.3 uA after the power-up transient. The pnps carry
+about a nanoampere there, the taps differ by 0.4 mV, and the amplifier's
+input offset has the other sign, so its first-stage output sits at the
+bottom and XMP6 sources 7.7 uA into VG while the kick sinks 4.4 uA. The
+comparator is right and the kick is on, but the kick is weaker than the
+output stage, whose limit XMPL grows with the core current. The state is a
+true DC solution and is stable; the power-up transient of the same sample
+does not reach it. The same runs put the compliance sweep's copy of the
+macro at 4.1 uA in ss_cold sample 12 and at 1.8 uA in ff_hot sample 18.
+In sample 18 the kick is on too, the amplifier is short of bias (ZN high),
+and its output stage sources into VG; sample 12 was not examined. At tt,
+2 of 30 samples of the same testbench stopped in the compliance sweep with
+no solution, which was not examined further. These fixes were tried on sample 8 and on the
+runs around it, and none was kept:
+
+- A PMOS switch in series with XMP6, opened by the start-up's KICK, at W=4
+  L=0.5: it limited the output stage to about 40 uA, under what XMN7 sinks
+  when VG is low, and the operating point found a new state near 110 uA.
+- An NMOS from the mirror gate MG to VSS, driven by KICK, which turns XMP6
+  fully off while the kick acts: sample 8 settled, but the start lost the
+  amplifier's damping and beat between 8 and 100 uA at ss, -40 C and
+  1.98 V, ended near 76 uA at ff, -40 C and 1.98 V, and the wake-up took
+  7.9 us at ss_cold.
+- A KICK switch in series with a copy of the XMNB current, drawing about
+  1 uA from MG as an input shift of several millivolts: at low bias the
+  copy was too weak, and at 0 C and 80 C (tt) the temperature sweep came to
+  rest at 1.7 uA with the kick on, while ZN joined the first-stage output to
+  VG.
+- XMPL split into one core current always on and three more behind a KICK
+  switch: sample 8 settled, but the temperature sweep at tt alternated
+  between neighbouring solutions and read 2.7 to 3.7% of drift, and the
+  operating point at ff, -40 C and 1.98 V read 11.8 against 11.4 uA from
+  the transient.
+- XMPL reduced to two core currents with the kick at W=0.42 L=4: the balance
+  moved only to 4.4 uA; with the kick at L=2, or XMPL at 1.5 core currents,
+  sample 8 settled but the temperature sweep and the operating point at
+  ff, -40 C and 1.98 V failed as above.
+- A second kick device that sinks about six core currents while kicking:
+  the dc runs at ss and ff, -40 C and 1.98 V found states near 200 uA.
+
+The row iout_mismatch stays listed as unmet. What is needed is a kick that
+outruns the output stage at every current without a second DC state; a
+limit on the output stage that the start-up lowers is the lead, once its
+operating point converges as cleanly as the present design's.
 
 4. Start-up block
 =================

@@ -25,7 +25,30 @@ The macro contains four leaf blocks, each a hand-written SPICE subcircuit in spi
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic, in the sign-off run of 2026-12-25 (`signoff run signoff/okabias.toml`, schematic netlists, no layout extracted). The worst figure over the corners the row names is shown, with where it fell.
+
+| Row | Limit | Worst figure | Where | State |
+|---|---|---|---|---|
+| function at typical: each output, 0.5 V to supply | 7 to 13 uA | 9.86 uA (9.86 to 9.89) | tt | met |
+| output current, every corner and temperature | 7 to 13 uA | 11.50 uA (8.66 to 11.50) | ff_hot, 27 C, 1.98 V | met |
+| drift from the 27 C value, -40 to 105 C | at most 2% (stretch 1%) | 0.86% | tt | met, stretch met |
+| matching, sigma of each output less the mean of eight | at most 1% | 0.48% (0.29 to 0.48) | tt, 30 samples | met |
+| supply sensitivity, DC to 100 kHz | at most -30 dB | -38.6 dB | ff_hot | met |
+| supply sensitivity, to 100 MHz | at most -10 dB | -12.7 dB | ss_cold | met |
+| wake-up after power-down | at most 10 us | 5.86 us | ff_hot | met |
+| supply current | at most 80 uA | 55.7 uA | tt | met |
+| power-down current | at most 0.5 uA | 0.37 nA | ff_hot | met |
+| output after a slow supply ramp | 7 to 13 uA | 11.39 uA (8.69 to 11.39) | ff_hot | met |
+| loop phase margin (double injection) | at least 45 degrees | 60.8 degrees | ff_hot | met |
+| output noise at 10 kHz (stretch) | at most 5 pA/rtHz | 32.0 pA/rtHz | ff_hot | unmet, listed |
+| model against transistors | at most 0.5% | not built | | listed |
+| amplifier tail margin (project) | at least 0.1 V | 0.33 V | ss_cold | met |
+| amplifier offset against supply (project) | at most 0.86 mV/V | 0.008 mV/V | ss_cold | met |
+| output current, 30 mismatch samples (project) | 7 to 13 uA | 1.8 uA in 1 run; 3 of 60 runs low | ff_hot, ss_cold | unmet, listed |
+| wake-up, 30 mismatch samples (project) | at most 10 us | 3.69 us | ss_cold | met |
+| testbench load pin voltage (project) | at least 0.5 V | 0.79 V | ss_cold | met |
+
+The sign-off's last line for this run is SIGNOFF OPEN: every failing item is on the pending list, signoff/pending, which also names what is not built yet (the model, the drawn core and its layout checks, the planted layout fault).
 
 ## 3. Tools
 
