@@ -11,7 +11,8 @@ Okabias design review
 
 The plan was reviewed before design work by readers who had no part in it
 and worked concrete cases through it by hand. A second reading of the plan
-and the specification followed later. Each fault below is stated as the case
+and the specification followed later, and section 4 holds a fault that the
+design's own sign-off runs found. Each fault below is stated as the case
 that fails, with its severity, the fix taken, the testbench or run that
 covers it, and its state in the latest run. Testbench names refer to
 signoff/okabias.toml. Every figure is from the schematic, in the sign-off
@@ -164,6 +165,6 @@ The design's own runs found this fault after both reviews.
    * - R1
      - Where the pnps carry nanoamperes the taps differ by under a millivolt, so an amplifier offset of that size drives the output stage high. Its limit grows with the core current, and the state where the kick and the output stage balance is stable. At ss_cold one sample rests at 4.8 uA with the kick on, XMP6 sourcing 7.7 uA against a 4.4 uA kick; at ff_hot the balance lies near 1.8 uA.
      - high
-     - None kept yet. Six fixes were tried (Okabias failures, section 3.8); each either left the state or gave the operating point a second state elsewhere. The lead is an output-stage limit that the start-up lowers.
+     - None kept yet. Six fixes were tried (Okabias failures, section 3.8); each either left the state or gave the operating point a second state elsewhere. The most promising fix is an output-stage limit that the start-up lowers.
      - iout_mismatch (30 samples at ss_cold and ff_hot, operating point against settled transient)
      - Open and listed: 3 of 60 runs (ss_cold samples 8 and 12 at 4.8 and 4.1 uA, ff_hot sample 18 at 1.8 uA); the other 57 lie from 7.60 to 11.97 uA.

@@ -166,9 +166,9 @@ runs around it, and none was kept:
   the dc runs at ss and ff, -40 C and 1.98 V found states near 200 uA.
 
 The row iout_mismatch stays listed as unmet. What is needed is a kick that
-outruns the output stage at every current without a second DC state; a
-limit on the output stage that the start-up lowers is the lead, once its
-operating point converges as cleanly as the present design's.
+outruns the output stage at every current without a second DC state. The
+most promising fix is a limit on the output stage that the start-up lowers,
+once its operating point converges as cleanly as the present design's.
 
 4. Start-up block
 =================
