@@ -38,7 +38,7 @@ The first review reported these faults.
      - A start-up released on the core current has no valid threshold: the pnps carry almost nothing below about half the final current, so with 30% margin the window is 6.0 to 6.9 uA at ss_cold but 8.0 to 9.2 uA at -40 C with low resistance.
      - high
      - The start-up judges pnp conduction instead: VA against a replica pnp fed with about 1/30 of the branch current (the plan had 1/20; the smaller feed keeps the block under 1 uA at ff_hot).
-     - startup, case held low current (VG held for 4 to 6 uA, released at 1 us); a project row on wakeup with 30 samples at ss_cold
+     - startup, case held low current (VG held for 4 to 6 uA, released at 1 us); wakeup_mismatch (wakeup with 30 samples at ss_cold)
      - Met: the held case settles at every corner. wakeup_mismatch met in all 30 samples at ss_cold, 3.46 to 3.69 us. A low-current state at 4.8 uA that the comparator sees but the kick cannot end was found later (section 4).
    * - 2
      - A start-up that turns itself off lets the core fall back on a slow ramp at ss_cold, and after release VG = VDD is also a DC solution, so benches built on .op are ambiguous.
@@ -86,13 +86,13 @@ The first review reported these faults.
      - At ff_hot the nominal core gives 11.5 to 11.6 uA, and with offset and PMOS copy mismatch at 3 sigma the output nears 13 uA, while CI judges iout without mismatch.
      - medium
      - Offset sigma 0.7 mV (240 um2 lvt pair), PMOS copy sigma 0.7% (120 um2).
-     - project rows on dc.iout_ua with 30 samples at ss_cold and ff_hot
+     - iout_mismatch (dc with 30 samples at ss_cold and ff_hot)
      - ff_hot: 29 of 30 samples within 7 to 13 uA (10.18 to 11.97 uA). ss_cold: 28 of 30 (7.60 to 9.31 uA). The three others rest in the state of section 4. Listed as unmet.
    * - 10
      - Narrow R2 tap dividers mismatch by about 0.4%, which is 2.7% sigma at the output.
      - medium
      - Tap halves 1.41 um wide in a common-centroid row; R1 set for 9.8 to 10 uA at tt.
-     - the same rows as 9; the model's 3-sigma output
+     - iout_mismatch as in 9; match0 to match7 (30 samples at tt); the model's 3-sigma output (not built)
      - Matching sigma 0.29 to 0.48% of the mean at tt. The model's 3-sigma output is not built yet (listed).
    * - 11
      - The R2 taps put about 6.3 pA/rtHz into the core current at 10 kHz, and an unfiltered sink bias passes it on, so the noise stretch row cannot be met without a filter near 300 Hz.

@@ -270,3 +270,11 @@ was taken as 180 degrees plus that phase, 271 degrees, so the stability row
 passed on a loop that is not stable. A phase lead at a falling crossover is
 now read as a lag of 360 degrees less the lead, which gives -89 degrees
 there, and a known-answer test with a right-half-plane pole holds it.
+
+5.4 Main job ran the mismatch samples
+-------------------------------------
+
+``signoff sim`` at tt also ran the 30-sample rows on the same benches, and
+``make typical`` stopped with an error on two compliance sweeps that found
+no solution, so it printed no table. The main job now runs nominal devices
+only (``--samples 0``); the samples stay in the sign-off run.

@@ -210,15 +210,19 @@ def startup():
 # loop
 # -----------------------------------------------------------------------------
 
+def _margin(freq, gain):
+    margin, crossover = figures.phase_margin(freq, gain)
+    print_figure("pm_deg", margin)
+    print_figure("fc_mhz", crossover / 1e6)
+
+
 def loop():
     table, path = _load("loop.txt")
     freq = table["scale"].real
     voltage_ratio = -vector(table, "v(vgav)", path) / vector(table, "v(vgv)", path)
     current_ratio = -vector(table, "i(vx)", path) / vector(table, "i(vy)", path)
     gain = figures.loop_gain(voltage_ratio, current_ratio)
-    margin, crossover = figures.phase_margin(freq, gain)
-    print_figure("pm_deg", margin)
-    print_figure("fc_mhz", crossover / 1e6)
+    _margin(freq, gain)
     print_figure("lf_phase_deg", float(np.degrees(np.angle(gain[0]))))
     print_figure("lf_gain_db", float(20 * np.log10(abs(gain[0]))))
 
@@ -226,10 +230,7 @@ def loop():
 def loop_plain():
     table, path = _load("loop_plain.txt")
     freq = table["scale"].real
-    gain = -vector(table, "v(vga)", path) / vector(table, "v(vg)", path)
-    margin, crossover = figures.phase_margin(freq, gain)
-    print_figure("pm_deg", margin)
-    print_figure("fc_mhz", crossover / 1e6)
+    _margin(freq, -vector(table, "v(vga)", path) / vector(table, "v(vg)", path))
 
 
 # -----------------------------------------------------------------------------

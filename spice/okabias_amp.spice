@@ -16,11 +16,11 @@
 * Three L=8 devices stand in series because W=0.42 L=20 returns NaN in the
 * ss model.
 XMF1   BIAS PDL   BF1   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                  $ long and narrow, a high resistance into XCF
 XMF2   BF1  PDL   BF2   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                  $ as XMF1
 XMF3   BF2  PDL   BIASF VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                  $ as XMF1
 XCF    VDD  BIASF VDD  VDD  sky130_fd_pr__pfet_01v8 W=20 L=10 nf=1
 + ad=5.8 as=5.8 pd=40.58 ps=40.58                     $ up to 1.7 pF of gate
 
@@ -39,11 +39,11 @@ XMZU   ZN   PDH   VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1
 XMZD   ZN   VBN   VSS  VSS  sky130_fd_pr__nfet_01v8 W=4 L=4 nf=4
 + ad=0.58 as=0.87 pd=5.16 ps=7.74                     $ 2 uA, twice XMZU at ff_hot
 XMFD   BIAS ZN    BIASF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                  $ bypass switch, minimum size, off at the operating point
 XMBK   VBK  BIASF VDD  VDD  sky130_fd_pr__pfet_01v8 W=30 L=2 nf=5
 + ad=5.22 as=5.22 pd=37.74 ps=37.74                   $ five times XMBN
 XMSK   VBK  ZN    VBN  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                  $ charging switch, minimum size, off at the operating point
 
 * -----------------------------------------------------------------------------
 * Input pair and tail
@@ -56,7 +56,7 @@ XMT    CS   BIASF VDD  VDD  sky130_fd_pr__pfet_01v8 W=60 L=2 nf=10
 XMI1   D1   INP   CS   CS   sky130_fd_pr__pfet_01v8_lvt W=48 L=5 nf=4
 + ad=6.96 as=10.44 pd=49.16 ps=73.74                  $ 240 um2 for 0.7 mV sigma
 XMI2   D2   INN   CS   CS   sky130_fd_pr__pfet_01v8_lvt W=48 L=5 nf=4
-+ ad=6.96 as=10.44 pd=49.16 ps=73.74
++ ad=6.96 as=10.44 pd=49.16 ps=73.74                   $ as XMI1
 
 * -----------------------------------------------------------------------------
 * Folded cascode and PMOS mirror load
@@ -65,15 +65,15 @@ XMI2   D2   INN   CS   CS   sky130_fd_pr__pfet_01v8_lvt W=48 L=5 nf=4
 XMN1   D1   VBN   VSS  VSS  sky130_fd_pr__nfet_01v8 W=13 L=4 nf=13
 + ad=2.03 as=2.03 pd=18.06 ps=18.06                   $ 6.5 uA, long for low noise
 XMN2   D2   VBN   VSS  VSS  sky130_fd_pr__nfet_01v8 W=13 L=4 nf=13
-+ ad=2.03 as=2.03 pd=18.06 ps=18.06
++ ad=2.03 as=2.03 pd=18.06 ps=18.06                    $ as XMN1
 XMC1   O1   VBC   D1   VSS  sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58                     $ 1.5 uA folded
 XMC2   MG   VBC   D2   VSS  sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
++ ad=1.16 as=1.16 pd=8.58 ps=8.58                      $ as XMC1
 XMP3   MG   MG    VDD  VDD  sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
++ ad=2.32 as=2.32 pd=16.58 ps=16.58                    $ 1.5 uA mirror load, L=2 for output resistance
 XMP4   O1   MG    VDD  VDD  sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
++ ad=2.32 as=2.32 pd=16.58 ps=16.58                    $ as XMP3
 
 * -----------------------------------------------------------------------------
 * Output stage
@@ -90,9 +90,9 @@ XMPL   SP6  BIAS  VDD  VDD  sky130_fd_pr__pfet_01v8 W=120 L=1 nf=8
 XMP6   OUT  O1    SP6  VDD  sky130_fd_pr__pfet_01v8 W=32 L=2 nf=4
 + ad=4.64 as=6.96 pd=33.16 ps=49.74                   $ 6.5 uA, fingers as XMP4
 XMN7   OUT  VBN   VSS  VSS  sky130_fd_pr__nfet_01v8 W=12 L=4 nf=12
-+ ad=1.74 as=2.03 pd=15.48 ps=18.06
++ ad=1.74 as=2.03 pd=15.48 ps=18.06                    $ six units of XMNB, about 6 uA
 XMON   O1   ZN    OUT  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                  $ switch, minimum size, off at the operating point
 
 * Miller capacitor with its zero moved into the left half plane
 XRZ    O1   CZ    VSS  sky130_fd_pr__res_high_po W=1.41 L=95    $ 22 kOhm, above 1/gm of XMP6
@@ -107,7 +107,7 @@ XMBN   VBN  BIASF VDD  VDD  sky130_fd_pr__pfet_01v8 W=6 L=2 nf=1
 XMNB   VBN  VBN   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2 L=4 nf=2
 + ad=0.29 as=0.58 pd=2.58 ps=5.16                     $ 1 um fingers, as the copies
 XMBC   VBC  BIASF VDD  VDD  sky130_fd_pr__pfet_01v8 W=6 L=2 nf=1
-+ ad=1.74 as=1.74 pd=12.58 ps=12.58
++ ad=1.74 as=1.74 pd=12.58 ps=12.58                    $ as XMBN
 XMNBC  VBC  VBC   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58                     $ leaves about 0.2 V across XMN1
 
@@ -116,23 +116,23 @@ XMNBC  VBC  VBC   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1
 * -----------------------------------------------------------------------------
 
 XSN1   VBN  PDH   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                      $ power-down clamp, minimum size, off in operation
 XSN2   VBC  PDH   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                      $ power-down clamp
 XSN3   CS   PDH   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                      $ power-down clamp
 XSN4   D1   PDH   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                      $ power-down clamp
 XSN5   D2   PDH   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                      $ power-down clamp
 XSP1   MG   PDL   VDD  VDD  sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                      $ power-down clamp
 XSP2   O1   PDL   VDD  VDD  sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                      $ power-down clamp
 XSP3   BIASF PDL  VDD  VDD  sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                      $ power-down clamp
 XSN7   ZN   PDH   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                      $ power-down clamp
 
 * -----------------------------------------------------------------------------
 * Wire loads

@@ -11,9 +11,9 @@
 XMPA  VA    VG  VDD  VDD  sky130_fd_pr__pfet_01v8 W=60 L=2 nf=4
 + ad=8.7 as=13.05 pd=61.16 ps=91.74                   $ 120 um2 for 0.7% copy sigma
 XMPB  VB    VG  VDD  VDD  sky130_fd_pr__pfet_01v8 W=60 L=2 nf=4
-+ ad=8.7 as=13.05 pd=61.16 ps=91.74
++ ad=8.7 as=13.05 pd=61.16 ps=91.74                    $ as XMPA
 XMPR  IREF  VG  VDD  VDD  sky130_fd_pr__pfet_01v8 W=60 L=2 nf=4
-+ ad=8.7 as=13.05 pd=61.16 ps=91.74
++ ad=8.7 as=13.05 pd=61.16 ps=91.74                    $ as XMPA, the sink reference
 XMPC  ICAS  VG  VDD  VDD  sky130_fd_pr__pfet_01v8 W=15 L=2 nf=1
 + ad=4.35 as=4.35 pd=30.58 ps=30.58                   $ quarter of the branch
 
@@ -21,15 +21,15 @@ XMPC  ICAS  VG  VDD  VDD  sky130_fd_pr__pfet_01v8 W=15 L=2 nf=1
 * Bipolars
 * -----------------------------------------------------------------------------
 
-XQA   VSS  VSS  VA  sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQB1  VSS  VSS  EB  sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQB2  VSS  VSS  EB  sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQB3  VSS  VSS  EB  sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQB4  VSS  VSS  EB  sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQB5  VSS  VSS  EB  sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQB6  VSS  VSS  EB  sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQB7  VSS  VSS  EB  sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQB8  VSS  VSS  EB  sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQA   VSS  VSS  VA  sky130_fd_pr__pnp_05v5_W3p40L3p40   $ kit unit pnp; the small unit fails the drift budget
+XQB1  VSS  VSS  EB  sky130_fd_pr__pnp_05v5_W3p40L3p40   $ eight separate units for the 1:8 ratio
+XQB2  VSS  VSS  EB  sky130_fd_pr__pnp_05v5_W3p40L3p40   $ unit
+XQB3  VSS  VSS  EB  sky130_fd_pr__pnp_05v5_W3p40L3p40   $ unit
+XQB4  VSS  VSS  EB  sky130_fd_pr__pnp_05v5_W3p40L3p40   $ unit
+XQB5  VSS  VSS  EB  sky130_fd_pr__pnp_05v5_W3p40L3p40   $ unit
+XQB6  VSS  VSS  EB  sky130_fd_pr__pnp_05v5_W3p40L3p40   $ unit
+XQB7  VSS  VSS  EB  sky130_fd_pr__pnp_05v5_W3p40L3p40   $ unit
+XQB8  VSS  VSS  EB  sky130_fd_pr__pnp_05v5_W3p40L3p40   $ unit
 
 * -----------------------------------------------------------------------------
 * Resistors

@@ -12,7 +12,7 @@
 * -----------------------------------------------------------------------------
 
 XMNRC  IREF   ICAS  NREF   VSS  sky130_fd_pr__nfet_01v8 W=1.2 L=0.4 nf=1
-+ ad=0.348 as=0.348 pd=2.98 ps=2.98
++ ad=0.348 as=0.348 pd=2.98 ps=2.98                    $ as the output cascodes
 XMNR   NREF   IREF  VSS    VSS  sky130_fd_pr__nfet_01v8 W=12 L=5 nf=2
 + ad=1.74 as=3.48 pd=12.58 ps=25.16                  $ 60 um2 for 0.5% sigma
 
@@ -24,7 +24,7 @@ XMNR   NREF   IREF  VSS    VSS  sky130_fd_pr__nfet_01v8 W=12 L=5 nf=2
 * in place of the mirror, so VCAS tracks the cascode's body effect and the
 * mirror's saturation voltage over process and temperature.
 XMNB2  ICAS   ICAS  NBIAS  VSS  sky130_fd_pr__nfet_01v8 W=1.2 L=0.4 nf=1
-+ ad=0.348 as=0.348 pd=2.98 ps=2.98
++ ad=0.348 as=0.348 pd=2.98 ps=2.98                    $ quarter-current copy of the cascode
 XMNB1  NBIAS  ICAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.5 L=5.5 nf=1
 + ad=0.145 as=0.145 pd=1.58 ps=1.58                  $ mirror VDS 75 mV over VDSsat
 
@@ -38,39 +38,39 @@ XMN0   NOUT0  IREF  VSS    VSS  sky130_fd_pr__nfet_01v8 W=12 L=5 nf=2
 + ad=1.74 as=3.48 pd=12.58 ps=25.16                  $ 60 um2 for 0.5% sigma
 
 XMNC1  IOUT1  ICAS  NOUT1  VSS  sky130_fd_pr__nfet_01v8 W=1.2 L=0.4 nf=1
-+ ad=0.348 as=0.348 pd=2.98 ps=2.98
++ ad=0.348 as=0.348 pd=2.98 ps=2.98                    $ as XMNC0
 XMN1   NOUT1  IREF  VSS    VSS  sky130_fd_pr__nfet_01v8 W=12 L=5 nf=2
-+ ad=1.74 as=3.48 pd=12.58 ps=25.16
++ ad=1.74 as=3.48 pd=12.58 ps=25.16                    $ as XMN0
 
 XMNC2  IOUT2  ICAS  NOUT2  VSS  sky130_fd_pr__nfet_01v8 W=1.2 L=0.4 nf=1
-+ ad=0.348 as=0.348 pd=2.98 ps=2.98
++ ad=0.348 as=0.348 pd=2.98 ps=2.98                    $ as XMNC0
 XMN2   NOUT2  IREF  VSS    VSS  sky130_fd_pr__nfet_01v8 W=12 L=5 nf=2
-+ ad=1.74 as=3.48 pd=12.58 ps=25.16
++ ad=1.74 as=3.48 pd=12.58 ps=25.16                    $ as XMN0
 
 XMNC3  IOUT3  ICAS  NOUT3  VSS  sky130_fd_pr__nfet_01v8 W=1.2 L=0.4 nf=1
-+ ad=0.348 as=0.348 pd=2.98 ps=2.98
++ ad=0.348 as=0.348 pd=2.98 ps=2.98                    $ as XMNC0
 XMN3   NOUT3  IREF  VSS    VSS  sky130_fd_pr__nfet_01v8 W=12 L=5 nf=2
-+ ad=1.74 as=3.48 pd=12.58 ps=25.16
++ ad=1.74 as=3.48 pd=12.58 ps=25.16                    $ as XMN0
 
 XMNC4  IOUT4  ICAS  NOUT4  VSS  sky130_fd_pr__nfet_01v8 W=1.2 L=0.4 nf=1
-+ ad=0.348 as=0.348 pd=2.98 ps=2.98
++ ad=0.348 as=0.348 pd=2.98 ps=2.98                    $ as XMNC0
 XMN4   NOUT4  IREF  VSS    VSS  sky130_fd_pr__nfet_01v8 W=12 L=5 nf=2
-+ ad=1.74 as=3.48 pd=12.58 ps=25.16
++ ad=1.74 as=3.48 pd=12.58 ps=25.16                    $ as XMN0
 
 XMNC5  IOUT5  ICAS  NOUT5  VSS  sky130_fd_pr__nfet_01v8 W=1.2 L=0.4 nf=1
-+ ad=0.348 as=0.348 pd=2.98 ps=2.98
++ ad=0.348 as=0.348 pd=2.98 ps=2.98                    $ as XMNC0
 XMN5   NOUT5  IREF  VSS    VSS  sky130_fd_pr__nfet_01v8 W=12 L=5 nf=2
-+ ad=1.74 as=3.48 pd=12.58 ps=25.16
++ ad=1.74 as=3.48 pd=12.58 ps=25.16                    $ as XMN0
 
 XMNC6  IOUT6  ICAS  NOUT6  VSS  sky130_fd_pr__nfet_01v8 W=1.2 L=0.4 nf=1
-+ ad=0.348 as=0.348 pd=2.98 ps=2.98
++ ad=0.348 as=0.348 pd=2.98 ps=2.98                    $ as XMNC0
 XMN6   NOUT6  IREF  VSS    VSS  sky130_fd_pr__nfet_01v8 W=12 L=5 nf=2
-+ ad=1.74 as=3.48 pd=12.58 ps=25.16
++ ad=1.74 as=3.48 pd=12.58 ps=25.16                    $ as XMN0
 
 XMNC7  IOUT7  ICAS  NOUT7  VSS  sky130_fd_pr__nfet_01v8 W=1.2 L=0.4 nf=1
-+ ad=0.348 as=0.348 pd=2.98 ps=2.98
++ ad=0.348 as=0.348 pd=2.98 ps=2.98                    $ as XMNC0
 XMN7   NOUT7  IREF  VSS    VSS  sky130_fd_pr__nfet_01v8 W=12 L=5 nf=2
-+ ad=1.74 as=3.48 pd=12.58 ps=25.16
++ ad=1.74 as=3.48 pd=12.58 ps=25.16                    $ as XMN0
 
 * -----------------------------------------------------------------------------
 * Decoupling
@@ -81,9 +81,9 @@ XMN7   NOUT7  IREF  VSS    VSS  sky130_fd_pr__nfet_01v8 W=12 L=5 nf=2
 * well.  The bias still follows the core within about 2 us on wake-up, so no
 * bypass is built.
 XCGN1  IREF  VSS  sky130_fd_pr__cap_mim_m3_1 W=46 L=46     $ VGN corner near 0.8 MHz, under the loop crossover
-XCGN2  IREF  VSS  sky130_fd_pr__cap_mim_m3_1 W=46 L=46
-XCGN3  IREF  VSS  sky130_fd_pr__cap_mim_m3_1 W=46 L=46
-XCGN4  IREF  VSS  sky130_fd_pr__cap_mim_m3_1 W=46 L=46
+XCGN2  IREF  VSS  sky130_fd_pr__cap_mim_m3_1 W=46 L=46   $ as XCGN1
+XCGN3  IREF  VSS  sky130_fd_pr__cap_mim_m3_1 W=46 L=46   $ as XCGN1
+XCGN4  IREF  VSS  sky130_fd_pr__cap_mim_m3_1 W=46 L=46   $ as XCGN1
 XCCAS  ICAS  VSS  sky130_fd_pr__cap_mim_m3_1 W=29 L=29     $ VCAS corner near 0.8 MHz
 
 * -----------------------------------------------------------------------------
@@ -93,7 +93,7 @@ XCCAS  ICAS  VSS  sky130_fd_pr__cap_mim_m3_1 W=29 L=29     $ VCAS corner near 0.
 XMPDN  IREF   PDH   VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42                $ long L for ff_hot leakage
 XMPDC  ICAS   PDH   VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                  $ power-down clamp, minimum size
 
 * -----------------------------------------------------------------------------
 * Wire-load estimates

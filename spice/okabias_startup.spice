@@ -9,9 +9,9 @@
 * -----------------------------------------------------------------------------
 
 XMNB1  PDL   PD    VSS   VSS   sky130_fd_pr__nfet_01v8 W=1    L=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ 0.25 pF in about 10 ns at ss_cold
-XMPB1  PDL   PD    VDD   VDD   sky130_fd_pr__pfet_01v8 W=3    L=0.5 nf=1 ad=0.87   as=0.87   pd=6.58  ps=6.58
-XMNB2  PDH   PDL   VSS   VSS   sky130_fd_pr__nfet_01v8 W=1    L=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMPB2  PDH   PDL   VDD   VDD   sky130_fd_pr__pfet_01v8 W=3    L=0.5 nf=1 ad=0.87   as=0.87   pd=6.58  ps=6.58
+XMPB1  PDL   PD    VDD   VDD   sky130_fd_pr__pfet_01v8 W=3    L=0.5 nf=1 ad=0.87   as=0.87   pd=6.58  ps=6.58   $ three times the NMOS for equal edges
+XMNB2  PDH   PDL   VSS   VSS   sky130_fd_pr__nfet_01v8 W=1    L=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ as XMNB1
+XMPB2  PDH   PDL   VDD   VDD   sky130_fd_pr__pfet_01v8 W=3    L=0.5 nf=1 ad=0.87   as=0.87   pd=6.58  ps=6.58   $ as XMPB1
 
 * vg pull-up
 XMPU   VG    PDL   VDD   VDD   sky130_fd_pr__pfet_01v8 W=4    L=0.5 nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58   $ outruns the amplifier output
@@ -21,7 +21,7 @@ XMPU   VG    PDL   VDD   VDD   sky130_fd_pr__pfet_01v8 W=4    L=0.5 nf=1 ad=1.16
 * -----------------------------------------------------------------------------
 
 XMPS   VE    VG    VDD   VDD   sky130_fd_pr__pfet_01v8 W=3    L=4   nf=1 ad=0.87   as=0.87   pd=6.58  ps=6.58   $ about 1/30 of MPA, narrow-width shift included
-XQS    VSS   VSS   VE    sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQS    VSS   VSS   VE    sky130_fd_pr__pnp_05v5_W3p40L3p40   $ same unit as QA
 
 * The pair gates follow VA and VE, which sit at VSS in power-down.  The tail
 * is off then, so the pair carries nothing.  The pair is narrow because TAIL
@@ -29,16 +29,16 @@ XQS    VSS   VSS   VE    sky130_fd_pr__pnp_05v5_W3p40L3p40
 * operating point before the comparator woke.
 XMPT   TAIL  VG    VDD   VDD   sky130_fd_pr__pfet_01v8 W=1    L=6   nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ about 1/75 of the branch
 XMPI1  DN    VA    TAIL  TAIL  sky130_fd_pr__pfet_01v8_lvt W=1 L=4  nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ lvt for headroom at ss_cold
-XMPI2  SENSE VE    TAIL  TAIL  sky130_fd_pr__pfet_01v8_lvt W=1 L=4  nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMNL1  DN    DN    VSS   VSS   sky130_fd_pr__nfet_01v8 W=1    L=4   nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMNL2  SENSE DN    VSS   VSS   sky130_fd_pr__nfet_01v8 W=1    L=4   nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMPI2  SENSE VE    TAIL  TAIL  sky130_fd_pr__pfet_01v8_lvt W=1 L=4  nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ as XMPI1
+XMNL1  DN    DN    VSS   VSS   sky130_fd_pr__nfet_01v8 W=1    L=4   nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ long for matching at tens of nA
+XMNL2  SENSE DN    VSS   VSS   sky130_fd_pr__nfet_01v8 W=1    L=4   nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ as XMNL1
 
 * hysteresis
 * A second copy of the VA side joins SENSE while kicking, so the kick holds
 * until QA carries two to three times the replica current, and re-arms only
 * when QA falls below it.
-XMNL3  HYS   DN    VSS   VSS   sky130_fd_pr__nfet_01v8 W=1    L=4   nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMNH   SENSE KICK  HYS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMNL3  HYS   DN    VSS   VSS   sky130_fd_pr__nfet_01v8 W=1    L=4   nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ as XMNL1, the hysteresis copy
+XMNH   SENSE KICK  HYS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ switch, small gate on KICK
 
 * -----------------------------------------------------------------------------
 * Kick
@@ -51,14 +51,14 @@ XMNH   SENSE KICK  HYS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12
 * quickly after a collapse, and starts the core before a 5 us ramp to 1.8 V
 * has ended.
 XMPW1  WK1   PDH   VDD   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=20  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ 0.16 to 0.42 uA
-XMPW2  KICK  PDH   WK1   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=20  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMPW2  KICK  PDH   WK1   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=20  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ as XMPW1
 XMNS   KICK  SENSE VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=2   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ small gate on SENSE
 XMNKV  VG    KICK  VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=8   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ about 6 uA, VG falls in 0.7 us
 
 * power-down clamps
-XMNC1  KICK  PDH   VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=1   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMNC2  SENSE PDH   VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=1   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMNC3  DN    PDH   VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=1   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMNC1  KICK  PDH   VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=1   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ power-down clamp, minimum size
+XMNC2  SENSE PDH   VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=1   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ power-down clamp
+XMNC3  DN    PDH   VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=1   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ power-down clamp
 
 * -----------------------------------------------------------------------------
 * Wire loads
