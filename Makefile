@@ -6,10 +6,10 @@ VENV     := build/venv
 BOOT_PYTHON ?= python3
 PYTHON   := $(VENV)/bin/python3
 CONFIG   := signoff/okabias.toml
-BENCHES  := dc tempco psrr wakeup idd pd startup loop noise amp
+BENCHES  := dc tempco psrr wakeup idd pd startup loop noise amp equilibria pulse pin
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all typical test pytest tools setup blocks lock plots clean
+.PHONY: all typical test pytest tools setup blocks lock plots clean crossings mismatch200
 
 all: typical
 
@@ -22,6 +22,7 @@ tools:
 	@test -n "$$PDK_ROOT" || { echo "error: PDK_ROOT is not set; point it at the folder that holds sky130A" >&2; exit 1; }
 	@test -f "$$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" || { echo "error: no sky130A kit under PDK_ROOT=$$PDK_ROOT" >&2; exit 1; }
 	@command -v signoff >/dev/null 2>&1 || { echo "error: signoff is not on PATH" >&2; exit 1; }
+	@command -v magic >/dev/null 2>&1 || { echo "error: magic is not on PATH; the drawn core is built with Magic" >&2; exit 1; }
 
 $(VENV)/done: requirements.txt
 	$(BOOT_PYTHON) -m venv $(VENV)
@@ -36,7 +37,7 @@ setup: tools $(VENV)/done
 # -----------------------------------------------------------------------------
 
 # Nominal devices only: the mismatch samples belong to the sign-off run.
-typical: setup
+typical: setup layout
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 --out build/typical
 	@cat build/typical/spec/table.md
 
@@ -44,7 +45,7 @@ typical: setup
 # Tests: measurement code, then every configuration in signoff/
 # -----------------------------------------------------------------------------
 
-test: setup
+test: setup layout
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
@@ -63,8 +64,27 @@ blocks: setup
 lock:
 	signoff lock
 
-plots: setup
+# drawn core, GDS into build/layout
+.PHONY: layout
+layout: tools
+	magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/okabias_core.tcl
+
+# Block benches once at the crossings of the specification's ranges, outside CI
+CROSSINGS := ss_cold_rlow,ff_hot_low_rhigh,sf_27,fs_27,ff_cold_high,ss_hot_high
+crossings: setup layout
+	signoff sim signoff/crossings/okabias_crossings.toml core amp startup_block sinks_block dc wakeup \
+	  --corner $(CROSSINGS) --samples 0 --out build/crossings
+	@cat build/crossings/spec/table.md
+
+# 200 mismatch samples of the dc and equilibria benches at both extremes, outside CI
+mismatch200: setup layout
+	signoff sim $(CONFIG) dc equilibria --corner ss_cold,ff_hot --samples 200 --out build/mismatch200
+	@cat build/mismatch200/spec/table.md
+
+# curves from the runs, and the picture of the drawn core (KLayout's Python)
+plots: setup layout
 	$(PYTHON) doc/plots.py
+	$${PYTHON_EXE:-python3} layout/plot_layout.py
 
 clean:
 	rm -rf build

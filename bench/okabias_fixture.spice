@@ -40,8 +40,8 @@ XBUF  INB  VSS  VSS  VDD  VDD  OUT  sky130_fd_sc_hd__buf_2
 * The top level with VGA and VG brought out, for loop breaks and held states
 .subckt okabias_split VDD VSS PD VGA VG IOUT0 IOUT1 IOUT2 IOUT3 IOUT4 IOUT5
 + IOUT6 IOUT7
-XCORE   VDD VSS PDH PDL VGA VG VA IREF ICAS okabias_core
-XSTART  VDD VSS PD VA VG PDH PDL okabias_startup
+XCORE   VDD VSS PDH PDL KICK VGA VG VA IREF ICAS okabias_core
+XSTART  VDD VSS PD VA VG PDH PDL KICK okabias_startup
 XSINKS  VDD VSS PDH PDL IREF ICAS IOUT0 IOUT1 IOUT2 IOUT3 IOUT4 IOUT5 IOUT6
 + IOUT7 okabias_sinks
 .ends okabias_split

@@ -1,32 +1,27 @@
-* Okabias pd testbench: supply current and gate levels in power-down
+* Okabias pd testbench: power-down entry, dwell and exit
 
 * =============================================================================
-* pd.spice   Entry into power-down from operation
+* pd.spice   Supply current, rails and gate stress in power-down
 * =============================================================================
 
 .include spice/okabias.spice
 .include bench/okabias_fixture.spice
 
-* PD rises at 2 us with a 1 ns edge; the current is averaged late in the run
+* PD rises at 2 us and falls at 25 us, with 1 ns edges at the driver's input.
+* Every node is written, because the post checks the rails in power-down and
+* the voltage across every gate oxide through both edges.
 VDD     vdd    0  {vdd}
-VPD     pdin   0  pwl(0 0 2u 0 2.001u {vdd})
+VPD     pdin   0  pwl(0 0 2u 0 2.001u {vdd} 25u {vdd} 25.001u 0)
 
 XB      vdd 0 pdin  okabias_bench
 
 .control
 set wr_singlescale
 set wr_vecnames
-save i(v.xb.xp.vsm) v(vdd)
-+ v(xb.xp.xdut.vg) v(xb.xp.xdut.va) v(xb.xp.xdut.pdh) v(xb.xp.xdut.pdl)
-+ v(xb.xp.xdut.iref) v(xb.xp.xdut.icas)
-+ i(v.xb.xp.xpr.vs0) i(v.xb.xp.xpr.vs1) i(v.xb.xp.xpr.vs2) i(v.xb.xp.xpr.vs3)
-+ i(v.xb.xp.xpr.vs4) i(v.xb.xp.xpr.vs5) i(v.xb.xp.xpr.vs6) i(v.xb.xp.xpr.vs7)
-tran 20n 40u
-wrdata pd.txt i(v.xb.xp.vsm) v(vdd)
-+ v(xb.xp.xdut.vg) v(xb.xp.xdut.va) v(xb.xp.xdut.pdh) v(xb.xp.xdut.pdl)
-+ v(xb.xp.xdut.iref) v(xb.xp.xdut.icas)
-+ i(v.xb.xp.xpr.vs0) i(v.xb.xp.xpr.vs1) i(v.xb.xp.xpr.vs2) i(v.xb.xp.xpr.vs3)
-+ i(v.xb.xp.xpr.vs4) i(v.xb.xp.xpr.vs5) i(v.xb.xp.xpr.vs6) i(v.xb.xp.xpr.vs7)
+option method=gear
+save all
+tran 10n 35u
+wrdata pd.txt all
 .endc
 
 .end

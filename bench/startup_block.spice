@@ -30,8 +30,8 @@ VPDIN PDIN  0  PWL(0 {p0*vdd} {s1} {p0*vdd} {s1+2e-9} {p1*vdd} {s2} {p1*vdd} {s2
 
 VMEAS VDD   VDDS 0
 XDRV  VDD   0    PDIN PD okabias_pd_driver
-XSU   VDDS  0    PD   VA   VG   PDH  PDL okabias_startup
-XCORE VDD   0    PDH  PDL  VG   VG   VA   IREF ICAS okabias_core
+XSU   VDDS  0    PD   VA   VG   PDH  PDL  KICK okabias_startup
+XCORE VDD   0    PDH  PDL  KICK VG   VG   VA   IREF ICAS okabias_core
 
 * loads of the other blocks
 CPDH  PDH   0    0.2p

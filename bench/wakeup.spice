@@ -38,6 +38,19 @@ wrdata wakeup_gmin.txt i(v.xb.xp.xpr.vs0) i(v.xb.xp.xpr.vs1) i(v.xb.xp.xpr.vs2) 
 + v(xb.xp.pd) v(xb.xp.xdut.iref) v(xb.xp.xdut.icas) v(vdd)
 + v(xb.xp.pin0) v(xb.xp.pin1) v(xb.xp.pin2) v(xb.xp.pin3)
 + v(xb.xp.pin4) v(xb.xp.pin5) v(xb.xp.pin6) v(xb.xp.pin7)
+
+* Settled reference: supply ramp from zero with PD low, at the default gmin.
+* Gear integration, because the trapezoidal rule rings from sample to sample
+* after the start.
+option gmin=1e-12 method=gear
+let vtop = @vdd[dc]
+set top = "$&vtop"
+alter @vdd[pwl] = [ 0 0 5u $top ]
+alter @vpd[pwl] = [ 0 0 1 0 ]
+tran 20n 60u
+wrdata wakeup_powerup.txt i(v.xb.xp.xpr.vs0) i(v.xb.xp.xpr.vs1) i(v.xb.xp.xpr.vs2)
++ i(v.xb.xp.xpr.vs3) i(v.xb.xp.xpr.vs4) i(v.xb.xp.xpr.vs5) i(v.xb.xp.xpr.vs6)
++ i(v.xb.xp.xpr.vs7)
 .endc
 
 .end

@@ -81,7 +81,7 @@ The first review reported these faults.
      - medium
      - No series resistor on the sink bias; amplifier budget raised.
      - noise, printing the largest contributions by device at 10 kHz
-     - Measured: the noise testbench prints the six largest contributions at 10 kHz; the total is the stretch row of finding 11.
+     - Corrected: summed by device, the amplifier's folded-cascode current sources XMN1 and XMN2 give 15.6 pA/rtHz each at tt, mostly flicker, of 25.9 in all, and the sink XMN0 and the reference XMNR give 4.8 each. The amplifier's budget did not hold, and a filter on the sink bias alone would leave the sink's own noise near 5 pA/rtHz. The noise testbench now prints the largest contributions by device.
    * - 9
      - At ff_hot the nominal core gives 11.5 to 11.6 uA, and with offset and PMOS copy mismatch at 3 sigma the output nears 13 uA, while CI judges iout without mismatch.
      - medium
@@ -99,7 +99,7 @@ The first review reported these faults.
      - medium
      - The stretch row stays printed as unmet until a MOS filter of about 25 MOhm, bypassed on every start, is added after the binding rows.
      - noise at every corner
-     - Stretch row unmet: 20.8 (ss_cold) to 32.0 (ff_hot) pA/rtHz; the filter is not built (listed).
+     - Corrected: the 104 R2 segments give 7.3 pA/rtHz together at tt, about what this finding predicted, but the amplifier's current sources dominate (finding 8), so the filter alone cannot meet the stretch row. Stretch row unmet and listed; its redesign comes after the specification is built.
    * - 12
      - The drift figure is negative at both ends, so a signed figure meets its max by its sign, and a 5 K sweep from -40 C misses 27 C.
      - medium
@@ -165,6 +165,152 @@ The design's own runs found this fault after both reviews.
    * - R1
      - Where the pnps carry nanoamperes the taps differ by under a millivolt, so an amplifier offset of that size drives the output stage high. Its limit grows with the core current, and the state where the kick and the output stage balance is stable. At ss_cold one sample rests at 4.8 uA with the kick on, XMP6 sourcing 7.7 uA against a 4.4 uA kick; at ff_hot the balance lies near 1.8 uA.
      - high
-     - None kept yet. Six fixes were tried (Okabias failures, section 3.8); each either left the state or gave the operating point a second state elsewhere. The most promising fix is an output-stage limit that the start-up lowers.
-     - iout_mismatch (30 samples at ss_cold and ff_hot, operating point against settled transient)
-     - Open and listed: 3 of 60 runs (ss_cold samples 8 and 12 at 4.8 and 4.1 uA, ff_hot sample 18 at 1.8 uA); the other 57 lie from 7.60 to 11.97 uA.
+     - The cause is the PMOS copies' mismatch in weak inversion, not the amplifier's offset alone. While KICK is high, XMNJ injects one eighth of MPA's current into TAPA, so the amplifier lowers VG with its own gain, and the comparator's hysteresis is removed (Okabias failures, sections 3.8 and 4.10).
+     - iout_mismatch (30 samples at ss_cold and ff_hot, operating point against settled transient); equilibria with 30 samples at tt, ss_cold and ff_hot (rows one_point_down and one_point_up)
+     - Met: see section 6 for the figures.
+
+5. Review of the start-up shift
+===============================
+
+This review was done by reading the netlists and by hand estimates, with no
+simulation. It covers the start-up shift (XMPJ, XMNJ and XMCJ), the removal
+of the comparator's hysteresis (XMNL3 and XMNH), the weak VG pull-up XMPU,
+the new power-down clamps and switched pull-ups, and the slower release of
+the power-down buffer. Mismatch is taken from the kit's constants, which are
+13.9 mV um for pfet_01v8_lvt, 5.86 for pfet_01v8 and 3.36 for nfet_01v8, per
+device over the square root of its area. They give the comparator's pair and
+mirror about 10 mV of input sigma, and the amplifier's pair 1.27 mV rather
+than the 0.7 mV of finding 9. The release points come from the ideal core
+with the kit's pnp figures, which reproduces VA of 0.83 V at ss_cold and
+0.58 V at ff_hot.
+
+The review reported these faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 24 20 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Proposed fix
+     - Test or run
+     - State
+   * - 13
+     - At -40 C one threshold now sets both the kick's release and its re-arming, and the comparator's own offset moves it by a factor of 1.65 in QA's current per sigma. At -3 sigma the kick releases at QA = I/135, at 54% of the final current (4.7 uA at ss_cold, 6.2 uA at ff and -40 C), where the pnps' tap difference is 7.2 mV. That is 3.0 sigma of the offset on the amplifier's side (2.4 mV, mostly the PMOS copies at the high node impedance there), so a part with both near 3 sigma, about 1e-5 of parts, rests near half current with KICK partly on, as in finding R1. At +5 sigma the release needs more than QA's 40% share at the operating point, and the kick stays on there.
+     - medium
+     - Bring the comparator's offset near 5 mV with four times the area in its pair and mirror, with the tail copy sized so that the kick still releases in time (Okabias failures, section 4.9), or restore a hysteresis that releases at two to three replica currents and re-arms at one.
+     - A comparator testbench with 30 samples at ss_cold printing its input offset, and equilibria with 30 samples at ss_cold and at ff, -40 C, 1.98 V printing the tap difference at the kick's release, with their ratio printed as a margin in sigma.
+     - Open
+   * - 14
+     - The shift closes a fast loop of its own. Current into TAPA lifts VA by about 20 mV near the release at -40 C, so QA looks three times larger to the comparator, which partly releases on its own shift. The loop through the comparator (gain near 300), XMNS against the 0.16 uA pull-up (near 300) and XMNJ into TAPA and VA (near 0.2) has a gain of about ten thousand, two poles in the tens of kilohertz at SENSE and KICK and a third of a few megahertz at TAPA through XMI2's gate. By this estimate it has no phase margin, so KICK can hunt, and switch XMNKV's 4 to 6 uA on VG with it, wherever the core lingers near the release, on a slow ramp, in the dwell at 1.2 V or in the state of finding 13.
+     - medium
+     - Take the shift from TAPB instead, through an NMOS copy of XMPJ's current switched by KICK, so that VA and the comparator do not see it and the kick loop closes only through VG. Restoring the hysteresis alone is not enough, because the lift is about as wide as the old hysteresis at -40 C.
+     - A loop testbench that opens KICK between okabias_startup and okabias_core with VG held at the release current at ss_cold, printing that loop's phase margin, and the startup cases at ss_cold and ff_hot (slow ramp, dwell at 1.2 V) printing how often KICK crosses VDD/2 after its first fall.
+     - Open
+   * - 15
+     - In power-down XMNJ (KICK against JN), XMSK (ZN against VBK), XMNKV (KICK against VG), XMPS (VG against VE) and XMT (BIASF against CS) each hold exactly VDD across gate and drain, so any charge that a clamp leaves at release crosses 1.98 V at the top supply. JN is the smallest of these nodes, about 7 fF, and XMCJ (W=1 L=1) turns off onto it while PDH still holds KICK at VSS. With release edges of about 0.1 us its overlap and channel charge still leave JN about 60 mV above VDD by estimate, so XMNJ's gate oxide sees about 2.04 V at a 1.98 V supply. VBK (XSP4, about 17 fF) takes about half of that against XMSK.
+     - low
+     - Clamp JN and VBK with short minimum devices (W=0.42 L=0.15), as was done for XMZS and XMPWS, or give JN some tens of femtofarads.
+     - pd at ff, -40 C, 1.98 V and at ff_hot, printing the largest voltage across any gate through the release edge, with its device.
+     - Open
+   * - 16
+     - A 20 ns power-down pulse at the operating point now becomes a partial power-down. PDL falls within about 10 ns through XMNB1 and rises again over about 0.1 us, while PDH rises over about 0.1 us and gets only part way, so the PMOS clamps act for most of 0.1 us and the NMOS clamps little and late. XSP3 lifts BIASF toward VDD and XSP2 lifts O1, while VBN keeps XMN7 and XMZD on, so ZN stays low until VBN has decayed through XMNB and the tail is off meanwhile, as in Okabias failures, section 3.6. By estimate VG first falls with XMN7 and then rises with BIASF's charge through XMFD by a few hundred millivolts, so the core overshoots and then loses most of its current before the kick restarts it, and ZN fires within about 0.2 us. No failure is shown by hand, but the startup cases pulse only during the kick.
+     - low
+     - None proposed before the case is run. If it fails, stretch short PD pulses in the buffer so that PDH always reaches VDD.
+     - A startup case with 20 and 50 ns PD pulses at the settled operating point at ss_cold and ff_hot, printing the time to 1% after the pulse (at most 10 us) and the peak output.
+     - Open
+   * - 17
+     - KICK now runs from okabias_startup into the drawn core, but its wire-load estimate is still the 3 fF inside okabias_startup. XMNJ's gate (about 14 fF) and the route between the blocks add a third to a half to KICK's capacitance, so with 0.16 uA of pull-up at ss_cold KICK re-arms after a collapse that much slower than the 0.5 us that the start-up's sizing assumes.
+     - low
+     - Add a wire-load estimate for the route on KICK and recheck the rise time.
+     - wakeup at ss_cold printing KICK's rise to VDD/2 after release.
+     - Open
+
+The same reading found these sound. With KICK high the shift at TAPA is one
+sixteenth of VA, which beats three sigma of the amplifier's offset above
+about 0.4 to 0.5 uA. Below that the output stage is a diode through XMON
+while ZN is high, or is limited by XMPL to about four core currents, and
+both stay under XMNKV's 4 to 6 uA, so no state remains below the release. At
+the nominal release (QA = I/30) the pnps' own tap difference is 12 to 15 mV
+at ss_cold, ff_hot, tt and the crossings, seven to nine sigma of the offset
+on the amplifier's side. Because the shift fades only as that difference
+grows, the least drive is at the end of the fade. At ss, -40 C and 1.62 V
+XMNJ needs about 0.9 V of gate drive above TAPA and has 1.2 V, and XMPJ
+keeps 0.3 V across it. With KICK low, XMNJ sits 0.3 V below its source
+against a threshold near 0.45 V at ff and 105 C, so its leakage stays under
+a picoampere and its error at TAPA under a microvolt. At the operating point
+VA exceeds VE by 50 mV at -40 C and 94 mV at 105 C. In power-down every node
+of the start-up and amplifier is held at a rail, WK0, WK1 and ZS at VDD
+through their long devices, and the new clamps add only leakage to the
+power-down current. A fast dip from 1.8 to 1.2 V and back keeps every gate
+under 1.98 V, because VG follows VDD through the sources' gate capacitance
+and KICK is low when the dip starts from the operating point. SENSE, left
+high when the comparator's tail collapses in the dip, is pulled down by
+XMNL2 with DN's decaying current about seven times faster than DN falls, so
+the kick re-arms within a few hundred nanoseconds. The eight sinks and their
+reference add only gate load to VG and stay outside the start-up loop. Note
+that removing XMNL3 and XMNH undoes part of the fix of finding 2, so its
+startup cases and the dc comparison need to be run again. The equilibria
+testbench's comments and the Okabias datasheet, section 3.2, still describe
+the hysteresis.
+
+6. Repairs after the first landing
+==================================
+
+A review of the first landing found the faults below in the measurements,
+the power-down and the testbenches. The states and the state column of
+section 5 are filled in from the runs named in section 7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 24 20 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - L1
+     - The noise testbench's list of largest contributions left out every MOS device, so it named resistor segments while the amplifier's current sources dominate.
+     - medium
+     - The noise post adds each device's own sources in power, checks each device's total against its parts and all devices against the total output noise, and prints the largest by device.
+     - noise at every corner; known-answer test on tests/cases/noise_devices.txt
+     - @L1@
+   * - L2
+     - wakeup and idd judged settling against the record's own last sample, so a flat 20 pA record read 0.00 us and a wake into 1.8 uA read 1.38 us, both met, and idd read a dead macro's current as met.
+     - high
+     - Each deck runs its own power-up transient, and both posts fail unless every output's final current lies within 7 to 13 uA and within 1% of that settled value.
+     - wakeup and idd at every corner; known-answer tests of a flat 20 pA record and of a wake into 1.8 uA, both of which must fail
+     - @L2@
+   * - L3
+     - Power-down left nodes off the rails (VBK at 2.39 V and SP6 at 2.43 V at ff_hot, VE near 0.2 V, BF1 at -0.53 V, HYS, KICK and ZN near -0.4 V), with 2.64 V across XMSK's gate at ff, -40 C and 1.98 V.
+     - high
+     - Clamps on every node that floats, long pull-ups that rest at VDD behind a short switch, filter gates on VDD, slow release edges (Okabias failures, sections 3.9 and 3.10).
+     - pd at every corner, which fails on any node of the macro more than 50 mV from a rail at the end of its dwell and prints the largest voltage across any gate oxide through entry and exit (row pd_oxide, at most 1.98 V)
+     - @L3@
+   * - L4
+     - The amplifier's offset against supply came from two operating points with no check against a settled transient, so a low state there would pass unseen.
+     - medium
+     - The amp testbench runs a settled power-up at the corner supply, at 1.62 V and at 1.98 V, and its post fails unless each operating point agrees with it (outputs within 1%, taps within 0.1 mV).
+     - amp at every corner; row amp_offset_supply at ss_cold and ff_hot
+     - @L4@
+   * - L5
+     - At tt, 2 of 30 mismatch samples of the dc testbench stopped without a solution in the compliance sweep.
+     - medium
+     - The fallback operating point saw a supply of 0 V, and a dc sweep re-solved its first point into a false state. The supply is a flat pwl with a ramp set by alter, and the compliance range is a slow ramp inside the settled transient (Okabias failures, sections 5.5 and 5.6).
+     - dc at every corner point and with 30 samples at ss_cold and ff_hot
+     - @L5@
+   * - L6
+     - The wakeup and startup testbenches' operating points needed ngspice's transient fallback, which hints at nodes that float in power-down.
+     - low
+     - The clamps of L3. The datasheet names the nodes held in power-down.
+     - pd (rails), and the run logs of wakeup and startup, which are searched for the fallback
+     - @L6@
+   * - L7
+     - Supply sensitivity to 100 MHz is set by the charge that the pin capacitance passes, and nothing stated that capacitance.
+     - low
+     - The pin testbench prints the capacitance into IOUT0 at 10 and 100 MHz, and the datasheet states it.
+     - pin at every corner
+     - @L7@

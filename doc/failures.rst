@@ -8,7 +8,8 @@ Okabias failures
 
 Each entry is a failure met in simulation while the macro was designed, with
 its cause and the change that fixed it, or the fixes tried where none was
-kept. Figures are from the schematic.
+kept. Figures are from the schematic unless an entry names the extracted
+core.
 
 1. Output load
 ==============
@@ -121,8 +122,8 @@ the kick for hundreds of microseconds. A W=120 L=1 PMOS on VG in series with
 XMP6 limits the output stage to about four times the core current, and ZN
 joins the first-stage output to VG while the amplifier has no bias.
 
-3.8 Amplifier offset holds the core in a low-current state (open)
------------------------------------------------------------------
+3.8 Amplifier offset holds the core in a low-current state
+----------------------------------------------------------
 
 In the 30-sample dc run at ss_cold, sample 8 comes to rest at 4.8 uA at its
 operating point against 8.3 uA after the power-up transient. The pnps carry
@@ -137,7 +138,7 @@ macro at 4.1 uA in ss_cold sample 12 and at 1.8 uA in ff_hot sample 18.
 In sample 18 the kick is on too, the amplifier is short of bias (ZN high),
 and its output stage sources into VG; sample 12 was not examined. At tt,
 2 of 30 samples of the same testbench stopped in the compliance sweep with
-no solution, which was not examined further. These fixes were tried on sample 8 and on the
+no solution (section 5.5). These fixes were tried on sample 8 and on the
 runs around it, and none was kept:
 
 - A PMOS switch in series with XMP6, opened by the start-up's KICK, at W=4
@@ -165,10 +166,64 @@ runs around it, and none was kept:
 - A second kick device that sinks about six core currents while kicking:
   the dc runs at ss and ff, -40 C and 1.98 V found states near 200 uA.
 
-The row iout_mismatch stays listed as unmet. What is needed is a kick that
-outruns the output stage at every current without a second DC state. The
-most promising fix is a limit on the output stage that the start-up lowers,
-once its operating point converges as cleanly as the present design's.
+Sample 8 was then examined again. The pnps' collector current is under a
+nanoampere there, so both branches are plain R2, and the taps differ by the
+PMOS copies' mismatch, which in weak inversion is about 1.9% of the current
+per sigma (4.6% in sample 8). That puts TAPB about 5% of the tap voltage
+above TAPA, and the amplifier rightly drives VG up. A kick on VG that fights
+the amplifier will always meet an output stage that can source more.
+
+The fix acts through the amplifier. While KICK is high, XMNJ passes the
+current of XMPJ, one eighth of MPA's, into TAPA, so TAPA sits above TAPB by a
+fixed share of the branch current, several times the copies' mismatch, and
+the amplifier lowers VG with its own gain and damping. The shift fades as
+the comparator releases KICK, by which time the pnps' own tap difference is
+12 to 15 mV. With KICK low, XMNJ leaks under a picoampere into TAPA. The
+closed loop now has one DC solution in every one of 90 samples of the
+equilibria testbench (30 each at tt, ss_cold and ff_hot), and the dc
+testbench finds no low state in its 60 mismatch runs.
+
+3.9 Nodes off the rails in power-down
+-------------------------------------
+
+At ff_hot, entry into power-down kicked VBK to 2.39 V and SP6 to 2.43 V,
+because BIASF's step reached them through XMBK and XMPL while every other
+device on them was off. VE floated near 0.2 V, BF1 fell to -0.53 V with
+XMF1 on, and KICK and ZN dipped near -0.4 V. The pd testbench then showed
+the same kind of node in the sinks: NREF, NBIAS and every NOUTk were pulled
+to -0.13 V (tt) and -0.24 V (ss_cold) by the gates' fall and had no path
+back, and the comparator's TAIL rested at 0.1 V. Each such node now has a
+clamp to its rail (XSP4 to XSP7 in the amplifier, XMNC4 and XMNC5 in the
+start-up, XMPDR, XMPDB and XMPDO0 to XMPDO7 in the sinks, XMCJ on JN), and
+the pd testbench fails on any node of the macro further than 50 mV from a
+rail at the end of its dwell.
+
+3.10 Release left charge above VDD and below VSS
+------------------------------------------------
+
+With clamps on every floating node, release from power-down left their
+channel charge on nodes that nothing else held. BF1 and BF2 rose to 2.49 V
+at ff_hot and JN to 2.33 V, and the long pull-ups that turned on by their
+gates (XMZU with L=20, XMPW1 and XMPW2) pulled ZN and KICK to -0.49 V and
+-0.39 V. The node between XMPW1 and XMPW2 also floated at 0.8 V in
+power-down, and one run read -69 V there at release. These were changed:
+
+- The long pull-ups keep their gates on VSS, and a short switch at the
+  output (XMZS, XMPWS) turns them on, so the nodes between them rest at VDD
+  and lift ZN and KICK at release.
+- The filter devices XMF1 to XMF3 have their gates on VDD instead of PDL.
+  They are off in power-down either way, because both of their ends go to
+  VDD, and a PDL edge no longer moves their channel charge.
+- The power-down buffer releases over about 0.1 us (XMPB1 and XMNB2 at
+  W=0.42 L=2), so most of a clamp's charge flows out through it while it
+  still conducts, and XMNB1 (W=0.42 L=0.5) makes PDL fall in about 25 ns.
+- XSP1, XSP4 and XMCJ are W=0.42 L=0.5.
+
+The largest voltage across a gate oxide fell from 2.63 V to 2.05 V at
+ff_hot on the schematic. On the extracted core it is 2.16 V, at XMNJ on
+entry, where the route of KICK beside PDL pulls KICK to about -0.2 V while
+JN sits at VDD. Every node is now within 50 mV of a rail in power-down, but
+the row pd_oxide (at most 1.98 V) stays unmet and listed.
 
 4. Start-up block
 =================
@@ -241,6 +296,17 @@ A W=4 lvt pair put about 0.27 pF on the comparator tail, so the kick
 released only after VG had passed the operating point, with a 130 uA
 overshoot. A W=1 pair wakes in time.
 
+4.10 Operating point lost with the shift and the hysteresis
+-----------------------------------------------------------
+
+With the start-up shift added and the comparator's hysteresis kept, Newton's
+method failed on 3 of 39 operating points at the corner points of the dc
+testbench, and ngspice fell back to its transient operating point. Without
+the hysteresis none of 96 failed, and the closed loop kept one DC solution
+in every sample. The threshold at QA equal to the replica current tolerates
+PMOS copy mismatch up to about 9%, against 5.7% at three sigma, so the
+hysteresis is removed.
+
 5. Testbenches
 ==============
 
@@ -278,3 +344,43 @@ there, and a known-answer test with a right-half-plane pole holds it.
 ``make typical`` stopped with an error on two compliance sweeps that found
 no solution, so it printed no table. The main job now runs nominal devices
 only (``--samples 0``); the samples stay in the sign-off run.
+
+5.5 Fallback operating point saw a supply of 0 V
+------------------------------------------------
+
+The dc testbench's supply was written as dc {vdd} with a pwl ramp from 0 V.
+When Newton's method failed, ngspice's transient operating point took the
+pwl's value at t = 0, so the operating point and the compliance sweep after
+it were solved with no supply. That is why 2 of 30 mismatch samples at tt
+stopped with no solution. The supply is now a flat pwl for the operating
+point, and alter sets the ramp before the power-up transient.
+
+5.6 Compliance sweep re-solved into a false point
+-------------------------------------------------
+
+With the supply fixed, the compliance sweep at ss, -40 C and 1.62 V read
+32.3 uA on every output, while the operating point in the same deck read
+8.70 uA and the same sweep run on its own read 8.62 uA. A dc sweep solves its
+first point afresh, and after the transient operating point ngspice's gmin
+stepping converged on a false state (VG at 0.32 V, VA at 0.42 V). The
+compliance range is now a slow ramp of the forcing source from 0.5 V to the
+supply within the settled power-up transient, at 37 V/ms, where the lines
+pass under 4 nA.
+
+5.7 Trapezoidal overshoot at the PD pin
+---------------------------------------
+
+The pd testbench read 2.16 V at the PD pin on the driver's rising edge at
+ff_hot, 0.18 V above the supply. With Gear integration the overshoot is
+gone, so it was the trapezoidal rule's and not the circuit's. The pd
+testbench uses Gear integration.
+
+6. Layout
+=========
+
+6.1 Minimum-length clamps broke the wiring
+------------------------------------------
+
+Drawn at W=0.42 L=0.15, XSP1, XSP4 and XMCJ left metal2 spacing and metal1
+area errors where the script's straps meet their contacts. They are drawn
+at W=0.42 L=0.5, which the script wires cleanly.

@@ -19,8 +19,12 @@ def _load(name):
     return read_table(path), path
 
 
+def _output_names(prefix):
+    return [f"i(v.{prefix}.xpr.vs{k})" for k in OUTPUTS]
+
+
 def _outputs(table, path, prefix):
-    return np.array([vector(table, f"i(v.{prefix}.xpr.vs{k})", path) for k in OUTPUTS])
+    return np.array([vector(table, name, path) for name in _output_names(prefix)])
 
 
 def _pins(table, path, prefix):
@@ -36,10 +40,41 @@ def _time_mean(time, signal, start, stop):
 
 
 # -----------------------------------------------------------------------------
+# Settled power-up reference
+# -----------------------------------------------------------------------------
+
+# A point or record must lie within 1% of the state a power-up transient
+# settles to, the same band that settle_us measures to.  A held, dead or
+# partial start is off by tens of percent.  The reference must hold still to a
+# fifth of that band over the last fifth of its record.
+AGREEMENT = 0.01
+CURRENT_BAND_A = 20e-9
+SUPPLY_BAND_A = 0.1e-6
+TAP_BAND_V = 20e-6
+
+
+def _settled(name, vectors, band):
+    table, path = _load(name)
+    values = []
+    for wanted in vectors:
+        try:
+            values.append(figures.settled_value(table["scale"], vector(table, wanted, path), band))
+        except MeasureError as error:
+            raise MeasureError(f"{path}, {wanted}: {error}") from None
+    return np.array(values)
+
+
+# -----------------------------------------------------------------------------
 # dc: compliance sweep, loaded point against a settled transient
 # -----------------------------------------------------------------------------
 
 OP_AGREEMENT = 0.005
+RAMP_START_S = 50e-6
+COMPLIANCE_V = 0.5
+
+
+def tran_supply(op, path):
+    return float(vector(op, "v(vdd)", path)[0])
 
 
 def dc():
@@ -59,10 +94,14 @@ def dc():
         raise MeasureError(f"IOUT{k}: operating point {loaded[k] * MICRO:.4f} uA, settled "
                            f"transient {settled[k] * MICRO:.4f} uA")
 
-    sweep, sweep_path = _load("dc_sweep.txt")
-    for wave in _outputs(sweep, sweep_path, "xf.xp"):
-        print_figure("iout_ua", wave.min() * MICRO)
-        print_figure("iout_ua", wave.max() * MICRO)
+    force = vector(tran, "v(force)", tran_path)
+    ramp = time >= RAMP_START_S
+    if not np.any(ramp) or force[ramp][0] > COMPLIANCE_V + 1e-3 or \
+            force[-1] < tran_supply(op, op_path) - 1e-3:
+        raise MeasureError(f"{tran_path}: the pins are not ramped from 0.5 V to the supply")
+    for wave in _outputs(tran, tran_path, "xf.xp"):
+        print_figure("iout_ua", wave[ramp].min() * MICRO)
+        print_figure("iout_ua", wave[ramp].max() * MICRO)
     for value in loaded:
         print_figure("op_ua", value * MICRO)
 
@@ -121,8 +160,13 @@ SINK_BIAS = {"vgn": "iref", "vcas": "icas"}
 
 
 def wakeup():
-    for name in ("wakeup.txt", "wakeup_gmin.txt"):
-        table, path = _load(name)
+    settled = _settled("wakeup_powerup.txt", _output_names("xb.xp"), CURRENT_BAND_A)
+    records = [(name, *_load(name)) for name in ("wakeup.txt", "wakeup_gmin.txt")]
+    for name, table, path in records:
+        figures.check_outputs(_outputs(table, path, "xb.xp")[:, -1], settled, AGREEMENT,
+                              what=f"{name} ends at")
+
+    for name, table, path in records:
         time = table["scale"]
         supply = vector(table, "v(vdd)", path)[0]
         release = figures.crossing_time(time, vector(table, "v(xb.xp.pd)", path),
@@ -138,41 +182,56 @@ def wakeup():
 
 
 # -----------------------------------------------------------------------------
-# idd, pd
+# pulse
+# -----------------------------------------------------------------------------
+
+BEFORE_PULSE_S = 1e-6
+
+
+def pulse():
+    table, path = _load("pulse.txt")
+    time = table["scale"]
+    supply = vector(table, "v(vdd)", path)[-1]
+    pd = vector(table, "v(xb.xp.pd)", path)
+    rises, falls = figures.pulse_edges(time, pd, supply / 2)
+    outputs = _outputs(table, path, "xb.xp")
+    ends = list(rises[1:]) + [time[-1]]
+    for rise, fall, end in zip(rises, falls, ends):
+        before = (time >= rise - BEFORE_PULSE_S) & (time < rise)
+        if np.count_nonzero(before) < 2:
+            raise MeasureError(f"no samples in the microsecond before the pulse at {rise:g} s")
+        reference = outputs[:, before].mean(axis=1)
+        segment = (time >= fall) & (time <= end)
+        last = np.flatnonzero(segment)[-1]
+        figures.check_outputs(outputs[:, last], reference, AGREEMENT,
+                              what=f"after the pulse at {rise * MICRO:.1f} us,")
+        for wave in outputs:
+            recovery = figures.settling_time(time[segment], wave[segment], fall)
+            print_figure("recover_us", recovery * MICRO)
+        print_figure("peak_ua", outputs[:, segment].max() * MICRO)
+
+
+# -----------------------------------------------------------------------------
+# idd
 # -----------------------------------------------------------------------------
 
 IDD_WINDOW_S = (20e-6, 30e-6)
-PD_WINDOW_S = (30e-6, 40e-6)
-RAIL_MARGIN_V = 0.05
-OFF_CURRENT_A = 10e-9
 
 
 def idd():
+    settled = _settled("idd_powerup.txt", _output_names("xb.xp"), CURRENT_BAND_A)
+    settled_supply = _settled("idd_powerup.txt", ["i(v.xb.xp.vsm)"], SUPPLY_BAND_A)[0]
+
     table, path = _load("idd.txt")
     figures.check_pins(_pins(table, path, "xb.xp")[:, -1])
+    figures.check_outputs(_outputs(table, path, "xb.xp")[:, -1], settled, AGREEMENT,
+                          what="idd.txt ends at")
     time = table["scale"]
-    supply = vector(table, "i(v.xb.xp.vsm)", path)
-    print_figure("idd_ua", _time_mean(time, supply, *IDD_WINDOW_S) * MICRO)
-
-
-def pd():
-    table, path = _load("pd.txt")
-    time = table["scale"]
-    vdd = vector(table, "v(vdd)", path)[-1]
-    high = ["vg", "pdh"]
-    low = ["va", "pdl", "iref", "icas"]
-    for net in high + low:
-        level = vector(table, f"v(xb.xp.xdut.{net})", path)[-1]
-        print_figure(f"{net}_v", level)
-        if net in high and level < vdd - RAIL_MARGIN_V:
-            raise MeasureError(f"{net} at {level:.3f} V in power-down, not at VDD")
-        if net in low and level > RAIL_MARGIN_V:
-            raise MeasureError(f"{net} at {level:.3f} V in power-down, not at VSS")
-    for k, wave in enumerate(_outputs(table, path, "xb.xp")):
-        if abs(wave[-1]) > OFF_CURRENT_A:
-            raise MeasureError(f"IOUT{k} carries {wave[-1] * 1e9:.1f} nA in power-down")
-    supply = vector(table, "i(v.xb.xp.vsm)", path)
-    print_figure("ipd_ua", _time_mean(time, supply, *PD_WINDOW_S) * MICRO)
+    supply = _time_mean(time, vector(table, "i(v.xb.xp.vsm)", path), *IDD_WINDOW_S)
+    if settled_supply <= 0 or abs(supply / settled_supply - 1.0) > AGREEMENT:
+        raise MeasureError(f"supply current {supply * MICRO:.3f} uA, settled power-up "
+                           f"{settled_supply * MICRO:.3f} uA")
+    print_figure("idd_ua", supply * MICRO)
 
 
 # -----------------------------------------------------------------------------
@@ -237,32 +296,100 @@ def loop_plain():
 # noise
 # -----------------------------------------------------------------------------
 
-NOISE_SUFFIXES = ("_id", "_1overf", "_thermal", "_rd", "_rs", "_rg", "_ibd", "_ibs",
-                  "_igs", "_igd", "_igb", "_corl", "_ic", "_ib", "_rb", "_rc", "_re")
 SHOWN_CONTRIBUTIONS = 6
 
 
 def noise():
     table, path = _load("noise_devices.txt")
-    total = vector(table, "onoise_spectrum", path)[0].real
+    total = float(vector(table, "onoise_spectrum", path)[0].real)
+    if not total > 0:
+        raise MeasureError(f"{path}: output noise {total} is not positive")
+    sources = {name: values[0].real for name, values in table.items()
+               if name.startswith("onoise") and name not in ("onoise_spectrum", "onoise_total")}
+    try:
+        devices = figures.noise_by_device(sources, total)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
     print_figure("in_pa", total * 1e12)
-    devices = {}
-    for name, values in table.items():
-        if not name.startswith("onoise_") or name == "onoise_spectrum":
-            continue
-        if name.endswith(NOISE_SUFFIXES):
-            continue
-        devices[name[len("onoise_"):]] = values[0].real
-    if not devices:
-        raise MeasureError(f"{path}: no contribution by device")
-    print("largest contributions to IOUT0 at 10 kHz, pA/rtHz:")
-    for device, value in sorted(devices.items(), key=lambda item: -item[1])[:SHOWN_CONTRIBUTIONS]:
+    frequency = float(table["scale"][0].real)
+    print(f"largest contributions to IOUT0 at {frequency / 1e3:g} kHz by device, pA/rtHz:")
+    ranked = sorted(devices.items(), key=lambda item: (-item[1], item[0]))
+    for device, value in ranked[:SHOWN_CONTRIBUTIONS]:
         print(f"  {device:60s} {value * 1e12:8.3f}")
 
 
+# -----------------------------------------------------------------------------
+# equilibria
+# -----------------------------------------------------------------------------
+
+def equilibria():
+    for direction in ("down", "up"):
+        table, path = _load(f"equilibria_{direction}.txt")
+        joint = table["scale"]
+        figures.check_sweep(joint, falling=direction == "down", what=path)
+        found = figures.zeros(joint, vector(table, "i(vj)", path),
+                              vector(table, "i(v.xb.xp.xpr.vs0)", path))
+        print_figure(f"zeros_{direction}", len(found))
+        for level, current in found:
+            print_figure(f"vg_{direction}_v", level)
+            print_figure(f"iout_{direction}_ua", current * MICRO)
+
+
+# -----------------------------------------------------------------------------
+# amp
+# -----------------------------------------------------------------------------
+
+# The taps must agree to 0.1 mV, a third of the 0.31 mV that the offset row
+# allows the input difference to move from 1.62 to 1.98 V.
+AMP_RANGE_V = {"_low": 1.62, "_high": 1.98}
+SUPPLY_MATCH_V = 1e-3
+TAP_AGREEMENT_V = 0.1e-3
+TAPS = ("tapa", "tapb")
+
+
+def _tap(table, path, tap):
+    return float(vector(table, f"v(xb.xp.xdut.xcore.{tap})", path)[0])
+
+
+def _offset_mv(table, path):
+    return 1000.0 * (_tap(table, path, "tapb") - _tap(table, path, "tapa"))
+
+
+def amp():
+    points = {}
+    for suffix in ("", "_low", "_high"):
+        op, op_path = _load(f"amp_op{suffix}.txt")
+        supply = float(vector(op, "v(vdd)", op_path)[0])
+        if suffix in AMP_RANGE_V and abs(supply - AMP_RANGE_V[suffix]) > SUPPLY_MATCH_V:
+            raise MeasureError(f"{op_path}: supply {supply:.3f} V, not {AMP_RANGE_V[suffix]} V")
+
+        # operating point against the settled power-up at the same supply
+        transient = f"amp_tran{suffix}.txt"
+        settled = _settled(transient, _output_names("xb.xp"), CURRENT_BAND_A)
+        figures.check_outputs(_outputs(op, op_path, "xb.xp")[:, 0], settled, AGREEMENT,
+                              what=f"operating point at {supply:.2f} V gives")
+        levels = _settled(transient, [f"v(xb.xp.xdut.xcore.{tap})" for tap in TAPS],
+                          TAP_BAND_V)
+        for tap, level in zip(TAPS, levels):
+            point = _tap(op, op_path, tap)
+            if abs(point - level) > TAP_AGREEMENT_V:
+                raise MeasureError(f"{tap.upper()} at {supply:.2f} V: operating point "
+                                   f"{point:.5f} V, settled power-up {level:.5f} V")
+        points[suffix] = op, op_path, supply
+
+    op, path, supply = points[""]
+    headroom = supply - float(vector(op, "v(xb.xp.xdut.xcore.xamp_cs)", path)[0])
+    print_figure("tail_margin_v", headroom - float(vector(op, "vdsat", path)[0]))
+    print_figure("vos_mv", _offset_mv(op, path))
+    low, high = points["_low"], points["_high"]
+    slope = abs(_offset_mv(*high[:2]) - _offset_mv(*low[:2])) / (high[2] - low[2])
+    print_figure("vos_slope_mv_per_v", slope)
+
+
 BENCHES = {"dc": dc, "tempco": tempco, "mismatch": mismatch, "psrr": psrr,
-           "wakeup": wakeup, "idd": idd, "pd": pd, "startup": startup, "loop": loop,
-           "loop_plain": loop_plain, "noise": noise}
+           "wakeup": wakeup, "idd": idd, "pulse": pulse, "startup": startup, "loop": loop,
+           "loop_plain": loop_plain, "noise": noise, "equilibria": equilibria, "amp": amp}
 
 
 def main(argv):

@@ -14,12 +14,13 @@
 * the phase margin.  The tail shares the filter so that it never lags the
 * sinks on a fast start, which starves the pair and latches OUT high.
 * Three L=8 devices stand in series because W=0.42 L=20 returns NaN in the
-* ss model.
-XMF1   BIAS PDL   BF1   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1
+* ss model.  Their gates sit on VDD, not on PDL, because the channel charge
+* that a PDL edge moved drove BF1 and BF2 0.6 V past either rail.
+XMF1   BIAS VDD   BF1   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42                  $ long and narrow, a high resistance into XCF
-XMF2   BF1  PDL   BF2   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1
+XMF2   BF1  VDD   BF2   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42                  $ as XMF1
-XMF3   BF2  PDL   BIASF VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1
+XMF3   BF2  VDD   BIASF VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42                  $ as XMF1
 XCF    VDD  BIASF VDD  VDD  sky130_fd_pr__pfet_01v8 W=20 L=10 nf=1
 + ad=5.8 as=5.8 pd=40.58 ps=40.58                     $ up to 1.7 pF of gate
@@ -34,8 +35,10 @@ XCF    VDD  BIASF VDD  VDD  sky130_fd_pr__pfet_01v8 W=20 L=10 nf=1
 * VBN carries no bias.  XMFD then ties BIASF to VG, and XMSK charges the gate
 * load on VBN with five times the diode current.  XMZD pulls ZN to VSS once
 * the bias is up, and all three are off at the operating point.
-XMZU   ZN   PDH   VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1
+XMZU   ZS   VSS   VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42                 $ 0.3 to 0.8 uA
+XMZS   ZN   PDH   ZS   VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                 $ switch at ZN, so ZS rests at VDD
 XMZD   ZN   VBN   VSS  VSS  sky130_fd_pr__nfet_01v8 W=4 L=4 nf=4
 + ad=0.58 as=0.87 pd=5.16 ps=7.74                     $ 2 uA, twice XMZU at ff_hot
 XMFD   BIAS ZN    BIASF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
@@ -125,8 +128,8 @@ XSN4   D1   PDH   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58                      $ power-down clamp
 XSN5   D2   PDH   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58                      $ power-down clamp
-XSP1   MG   PDL   VDD  VDD  sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58                      $ power-down clamp
+XSP1   MG   PDL   VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                 $ power-down clamp, small so that little charge is left at release
 XSP2   O1   PDL   VDD  VDD  sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58                      $ power-down clamp
 XSP3   BIASF PDL  VDD  VDD  sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1
@@ -134,13 +137,15 @@ XSP3   BIASF PDL  VDD  VDD  sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1
 XSN7   ZN   PDH   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58                      $ power-down clamp
 
-* -----------------------------------------------------------------------------
-* Wire loads
-* -----------------------------------------------------------------------------
-
-* wire-load estimates
-Cw_o1    O1   VSS  5f
-Cw_mg    MG   VSS  5f
-Cw_cs    CS   VSS  5f
+* Nodes between devices that are all off in power-down are tied to VDD, so
+* that edges on PDL and BIAS cannot leave them above VDD or below VSS.
+XSP4   VBK  PDL   VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                 $ power-down clamp, small so that little charge is left at release
+XSP5   SP6  PDL   VDD  VDD  sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                      $ power-down clamp
+XSP6   BF1  PDL   VDD  VDD  sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                      $ power-down clamp
+XSP7   BF2  PDL   VDD  VDD  sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                      $ power-down clamp
 
 .ends okabias_amp

@@ -2,7 +2,7 @@
 * okabias_core.spice   PTAT and CTAT current core with error amplifier
 * =============================================================================
 
-.subckt okabias_core VDD VSS PDH PDL VGA VG VA IREF ICAS
+.subckt okabias_core VDD VSS PDH PDL KICK VGA VG VA IREF ICAS
 
 * -----------------------------------------------------------------------------
 * PMOS sources
@@ -167,15 +167,18 @@ XR2B_52   r2b_51  VSS     VSS  sky130_fd_pr__res_high_po W=1.41 L=10.9
 XAMP  VDD  VSS  PDH  PDL  TAPB  TAPA  VGA  VG  okabias_amp
 
 * -----------------------------------------------------------------------------
-* Wire loads
+* Start-up shift
 * -----------------------------------------------------------------------------
 
-* wire-load estimates
-Cw_vg    VG    VSS  20f
-Cw_vga   VGA   VSS  10f
-Cw_va    VA    VSS  10f
-Cw_vb    VB    VSS  10f
-Cw_tapa  TAPA  VSS  5f
-Cw_tapb  TAPB  VSS  5f
+* While the start-up kicks, a copy of the branch current flows into TAPA, so
+* the amplifier sees TAPA above TAPB and lowers VG with its own gain.  Below
+* pnp conduction the PMOS sources' mismatch sets the taps' difference in
+* proportion to the current, so the shift is a fixed share of it too.
+XMPJ  JN    VG    VDD   VDD  sky130_fd_pr__pfet_01v8 W=7.5 L=2 nf=1
++ ad=2.175 as=2.175 pd=15.58 ps=15.58                 $ 1/8 of MPA, eight sigma of the copies' mismatch
+XMNJ  JN    KICK  TAPA  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                 $ switch, long for low leakage into TAPA
+XMCJ  JN    PDL   VDD   VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                 $ power-down clamp, small so that little charge is left on JN
 
 .ends okabias_core

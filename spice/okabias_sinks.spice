@@ -95,6 +95,29 @@ XMPDN  IREF   PDH   VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
 XMPDC  ICAS   PDH   VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42                  $ power-down clamp, minimum size
 
+* The stacks' inner nodes are pulled below VSS by the gates' fall on entry and
+* have no path back, so each has its own clamp.
+XMPDR  NREF   PDH   VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                  $ power-down clamp
+XMPDB  NBIAS  PDH   VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPDO0 NOUT0  PDH   VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPDO1 NOUT1  PDH   VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPDO2 NOUT2  PDH   VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPDO3 NOUT3  PDH   VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPDO4 NOUT4  PDH   VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPDO5 NOUT5  PDH   VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPDO6 NOUT6  PDH   VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPDO7 NOUT7  PDH   VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * -----------------------------------------------------------------------------
 * Wire-load estimates
 * -----------------------------------------------------------------------------

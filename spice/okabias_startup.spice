@@ -2,19 +2,25 @@
 * okabias_startup.spice   Start-up, VG kick and power-down buffer
 * =============================================================================
 
-.subckt okabias_startup VDD VSS PD VA VG PDH PDL
+.subckt okabias_startup VDD VSS PD VA VG PDH PDL KICK
 
 * -----------------------------------------------------------------------------
 * Power-down buffer
 * -----------------------------------------------------------------------------
 
-XMNB1  PDL   PD    VSS   VSS   sky130_fd_pr__nfet_01v8 W=1    L=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ 0.25 pF in about 10 ns at ss_cold
-XMPB1  PDL   PD    VDD   VDD   sky130_fd_pr__pfet_01v8 W=3    L=0.5 nf=1 ad=0.87   as=0.87   pd=6.58  ps=6.58   $ three times the NMOS for equal edges
-XMNB2  PDH   PDL   VSS   VSS   sky130_fd_pr__nfet_01v8 W=1    L=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ as XMNB1
-XMPB2  PDH   PDL   VDD   VDD   sky130_fd_pr__pfet_01v8 W=3    L=0.5 nf=1 ad=0.87   as=0.87   pd=6.58  ps=6.58   $ as XMPB1
+* Release is slow on purpose.  A clamp that turns off while its gate still
+* moves fast leaves its channel charge on a node that nothing else holds, which
+* lifted such nodes up to 0.5 V above VDD.  With edges of tens of ns most of
+* the charge flows back out through the clamp while it still conducts.
+XMNB1  PDL   PD    VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ PDL falls in about 25 ns, so routes beside it couple less
+XMPB1  PDL   PD    VDD   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=2   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ slow release, PDL rises in about 0.1 us
+XMNB2  PDH   PDL   VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=2   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ slow release, as XMPB1
+XMPB2  PDH   PDL   VDD   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=1   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ PDH rises in about 0.1 us, so clamps to VSS close gently
 
 * vg pull-up
-XMPU   VG    PDL   VDD   VDD   sky130_fd_pr__pfet_01v8 W=4    L=0.5 nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58   $ outruns the amplifier output
+* Every other path on VG is off in power-down, so the pull-up is weak.  A fast
+* VG edge pulled VA and VB below VSS through the sources' gate overlap.
+XMPU   VG    PDL   VDD   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ VG up in about 0.5 us
 
 * -----------------------------------------------------------------------------
 * Replica pnp and comparator
@@ -33,25 +39,23 @@ XMPI2  SENSE VE    TAIL  TAIL  sky130_fd_pr__pfet_01v8_lvt W=1 L=4  nf=1 ad=0.29
 XMNL1  DN    DN    VSS   VSS   sky130_fd_pr__nfet_01v8 W=1    L=4   nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ long for matching at tens of nA
 XMNL2  SENSE DN    VSS   VSS   sky130_fd_pr__nfet_01v8 W=1    L=4   nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ as XMNL1
 
-* hysteresis
-* A second copy of the VA side joins SENSE while kicking, so the kick holds
-* until QA carries two to three times the replica current, and re-arms only
-* when QA falls below it.
-XMNL3  HYS   DN    VSS   VSS   sky130_fd_pr__nfet_01v8 W=1    L=4   nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ as XMNL1, the hysteresis copy
-XMNH   SENSE KICK  HYS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ switch, small gate on KICK
-
 * -----------------------------------------------------------------------------
 * Kick
 * -----------------------------------------------------------------------------
 
 * The stack holds KICK high with no core current, so the kick needs no bias.
 * KICK is analog, so the kick fades as QA takes up current and the amplifier
-* takes over without a step in VG.  Two devices and no boost capacitor keep
-* the node light, so KICK rises within about 0.5 us of release, re-arms as
-* quickly after a collapse, and starts the core before a 5 us ramp to 1.8 V
-* has ended.
-XMPW1  WK1   PDH   VDD   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=20  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ 0.16 to 0.42 uA
-XMPW2  KICK  PDH   WK1   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=20  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ as XMPW1
+* takes over without a step in VG.  No boost capacitor loads the node, so
+* KICK rises within about 0.5 us of release, re-arms as quickly after a
+* collapse, and starts the core before a 5 us ramp to 1.8 V has ended.  While
+* KICK is high, the core's XMNJ also shifts TAPA so that the amplifier lowers
+* VG itself.
+* The long devices keep their gates on VSS and a short switch at KICK turns
+* them on.  In power-down WK0 and WK1 rest at VDD, so no node between them
+* floats, and on release their charge lifts KICK at once.
+XMPW1  WK1   VSS   VDD   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=20  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ 0.16 to 0.42 uA
+XMPW2  WK0   VSS   WK1   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=20  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ as XMPW1
+XMPWS  KICK  PDH   WK0   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ switch, small channel charge
 XMNS   KICK  SENSE VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=2   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ small gate on SENSE
 XMNKV  VG    KICK  VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=8   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ about 6 uA, VG falls in 0.7 us
 
@@ -59,6 +63,8 @@ XMNKV  VG    KICK  VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=8   nf=1 ad=0.12
 XMNC1  KICK  PDH   VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=1   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ power-down clamp, minimum size
 XMNC2  SENSE PDH   VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=1   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ power-down clamp
 XMNC3  DN    PDH   VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=1   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ power-down clamp
+XMNC4  VE    PDH   VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=1   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ power-down clamp, the replica has no other path
+XMNC5  TAIL  PDH   VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=1   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ power-down clamp, the pair leaves TAIL near 0.1 V
 
 * -----------------------------------------------------------------------------
 * Wire loads

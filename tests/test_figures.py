@@ -84,6 +84,108 @@ def test_crossing_time_by_direction():
         figures.crossing_time(time, wave, 0.9, rising=True)
 
 
+def test_settled_value_is_the_mean_of_a_still_tail():
+    time = np.linspace(0, 60e-6, 601)
+    ringing = 10e-6 + 5e-9 * (-1.0) ** np.arange(601)
+    assert figures.settled_value(time, ringing, 20e-9) == pytest.approx(10e-6, rel=1e-3)
+    with pytest.raises(MeasureError, match="not settled"):
+        figures.settled_value(time, 10e-6 * (1 - np.exp(-time / 20e-6)), 20e-9)
+    with pytest.raises(MeasureError, match="fewer than two"):
+        figures.settled_value(time[:1], ringing[:1], 20e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_output_check_names_the_worst_output(order):
+    settled = np.full(8, 10e-6)
+    low = np.full(8, 10e-6)
+    low[[2, 5]] = [6.5e-6, 3e-6][::order]
+    worst = 5 if order == 1 else 2
+    with pytest.raises(MeasureError, match=f"IOUT{worst}: .* outside 7 to 13 uA"):
+        figures.check_outputs(low, settled, 0.01)
+    high = np.full(8, 10e-6)
+    high[[1, 6]] = [13.5e-6, 20e-6][::order]
+    worst = 6 if order == 1 else 1
+    with pytest.raises(MeasureError, match=f"IOUT{worst}: "):
+        figures.check_outputs(high, settled, 0.01)
+    apart = np.full(8, 10e-6)
+    apart[[0, 7]] = [10.2e-6, 9.5e-6][::order]
+    worst = 7 if order == 1 else 0
+    with pytest.raises(MeasureError, match=f"IOUT{worst}: .* settled power-up"):
+        figures.check_outputs(apart, settled, 0.01)
+
+
+def test_output_check_edges():
+    settled = np.full(8, 10e-6)
+    figures.check_outputs(np.full(8, 10.09e-6), settled, 0.01)
+    figures.check_outputs(np.full(8, 9.91e-6), settled, 0.01)
+    with pytest.raises(MeasureError):
+        figures.check_outputs(np.full(8, 10.11e-6), settled, 0.01)
+    with pytest.raises(MeasureError):
+        figures.check_outputs(np.full(8, 9.89e-6), settled, 0.01)
+    with pytest.raises(MeasureError, match="not positive"):
+        figures.check_outputs(np.full(8, 10e-6), -settled, 0.01)
+    with pytest.raises(MeasureError, match="differ in number"):
+        figures.check_outputs(np.full(7, 10e-6), settled, 0.01)
+
+
+# -----------------------------------------------------------------------------
+# Equilibria
+# -----------------------------------------------------------------------------
+
+
+def test_zeros_by_sign_change():
+    scale = np.arange(7.0)
+    signal = np.array([-1.0, -1.0, 3.0, 1.0, -3.0, -1.0, 4.0])
+    found = figures.zeros(scale, signal, 10 * scale)
+    assert [x for x, _ in found] == pytest.approx([1.25, 3.25, 5.2])
+    assert [y for _, y in found] == pytest.approx([12.5, 32.5, 52.0])
+    assert figures.zeros(scale, -signal, scale) == figures.zeros(scale, signal, scale)
+
+
+@pytest.mark.parametrize("signal, places", [
+    ([-1.0, 0.0, 1.0, 2.0], [1.0]),
+    ([-1.0, 0.0, 0.0, 1.0], [1.5]),
+    ([1.0, 0.0, 1.0, 2.0], [1.0]),
+    ([0.0, 1.0, 2.0, 3.0], [0.0]),
+    ([1.0, 2.0, -2.0, 0.0], [1.5, 3.0]),
+    ([1.0, 2.0, 3.0, 4.0], []),
+])
+def test_zeros_count_a_sample_at_zero_once(signal, places):
+    scale = np.arange(4.0)
+    assert [x for x, _ in figures.zeros(scale, np.array(signal), scale)] == pytest.approx(places)
+
+
+def test_sweep_direction():
+    figures.check_sweep([1.8, 1.0, 0.0], falling=True)
+    figures.check_sweep([0.0, 1.0, 1.8], falling=False)
+    for scale, falling in [([0.0, 1.0, 1.8], True), ([1.8, 1.0, 0.0], False),
+                           ([1.8, 1.8, 0.0], True), ([1.8, 0.5, 1.0, 0.0], True),
+                           ([1.8], True), ([], True), ([1.8, np.nan, 0.0], True)]:
+        with pytest.raises(MeasureError):
+            figures.check_sweep(scale, falling=falling)
+
+
+# -----------------------------------------------------------------------------
+# Noise by device
+# -----------------------------------------------------------------------------
+
+
+def test_noise_device_named_like_a_part_keeps_its_own_sources():
+    sources = {"onoise_rs": 3e-12, "onoise_rs_thermal": 3e-12,
+               "onoise.m1": 4e-12, "onoise.m1.id": 4e-12, "onoise.m1.unknown": 0.0}
+    devices = figures.noise_by_device(sources, 5e-12)
+    assert devices == pytest.approx({"rs": 3e-12, "m1": 4e-12})
+
+
+def test_noise_device_without_a_total_adds_its_parts():
+    sources = {"onoise_r1_thermal": 3e-12, "onoise_r1_1overf": 4e-12}
+    assert figures.noise_by_device(sources, 5e-12) == pytest.approx({"r1": 5e-12})
+    with pytest.raises(MeasureError, match="devices add to"):
+        figures.noise_by_device(sources, 7e-12)
+    with pytest.raises(MeasureError, match="no noise vector"):
+        figures.noise_by_device({}, 7e-12)
+
+
 # -----------------------------------------------------------------------------
 # Supply sensitivity
 # -----------------------------------------------------------------------------
