@@ -80,7 +80,9 @@ save i(v.xb1.xp.xpr.vs0) i(v.xb1.xp.xpr.vs1) i(v.xb1.xp.xpr.vs2) i(v.xb1.xp.xpr.
 + v(xb5.xp.pin4) v(xb5.xp.pin5) v(xb5.xp.pin6) v(xb5.xp.pin7)
 + v(xb6.xp.pin0) v(xb6.xp.pin1) v(xb6.xp.pin2) v(xb6.xp.pin3)
 + v(xb6.xp.pin4) v(xb6.xp.pin5) v(xb6.xp.pin6) v(xb6.xp.pin7)
-tran 20n 450u
+* Steps of at most 100 ns.  The sources' pwl corners are breakpoints, so the
+* edges are still resolved, and 20 ns steps made this the longest testbench.
+tran 100n 450u
 wrdata startup.txt i(v.xb1.xp.xpr.vs0) i(v.xb1.xp.xpr.vs1) i(v.xb1.xp.xpr.vs2) i(v.xb1.xp.xpr.vs3)
 + i(v.xb1.xp.xpr.vs4) i(v.xb1.xp.xpr.vs5) i(v.xb1.xp.xpr.vs6) i(v.xb1.xp.xpr.vs7)
 + i(v.xb2.xp.xpr.vs0) i(v.xb2.xp.xpr.vs1) i(v.xb2.xp.xpr.vs2) i(v.xb2.xp.xpr.vs3)
@@ -108,7 +110,7 @@ wrdata startup.txt i(v.xb1.xp.xpr.vs0) i(v.xb1.xp.xpr.vs1) i(v.xb1.xp.xpr.vs2) i
 
 * again with gmin far below the default, so no leakage path helps the start
 option gmin=1e-15
-tran 20n 450u
+tran 100n 450u
 wrdata startup_gmin.txt i(v.xb1.xp.xpr.vs0) i(v.xb1.xp.xpr.vs1) i(v.xb1.xp.xpr.vs2) i(v.xb1.xp.xpr.vs3)
 + i(v.xb1.xp.xpr.vs4) i(v.xb1.xp.xpr.vs5) i(v.xb1.xp.xpr.vs6) i(v.xb1.xp.xpr.vs7)
 + i(v.xb2.xp.xpr.vs0) i(v.xb2.xp.xpr.vs1) i(v.xb2.xp.xpr.vs2) i(v.xb2.xp.xpr.vs3)

@@ -340,9 +340,38 @@ foreach line $placed index [lsearch -all $placed *] {
     }
 }
 
-# the Miller capacitor's plates reach the top channel from the left
+# Track order, bottom up.  A "-" is a VSS shield track and a "+" a VDD one.
+# The reference and amplifier inputs sit between shields, and each pair gets
+# the same neighbours, because uneven coupling to the supply-moving nets shows
+# up as input offset ripple.  The Miller capacitor's plates reach the top
+# channel from the left, so VGA and CZ come first there.
 set top_channel $channels
-set tracks($top_channel) [concat {VGA CZ} [lsearch -all -inline -not -regexp $tracks($top_channel) {^(VGA|CZ)$}]]
+set orders {
+    0 {VSS EB stringR - VA - stringA - TAPA - stringa - stringb - TAPB - stringB - VB -}
+    2 {EB - VA - VB - IREF - ICAS VSS VDD VG +}
+    3 {+ VG + VGA VDD SP6 O1 - CS - + BIASF + MG + - VBK - VBN - VBC -}
+    4 {VSS TAPA - TAPB - CS - D1 D2 - O1 ZN + BF1 BF2 + VGA + VG VDD BIASF + MG + - VBK - VBN - VBC -}
+    5 {VBN VSS D1 D2 - + VGA +}
+    6 {VGA CZ + O1 JN KICK ZS ZN PDH PDL - CS - D1 D2 - SP6 + BF1 BF2 + VG VDD BIASF + MG + - TAPA - TAPB - VBK - VBN - VBC VSS}
+}
+set shield_net {- VSS + VDD}
+set shields {}
+dict for {c order} $orders {
+    set ordered {}
+    foreach track $order {
+        if {[dict exists $shield_net $track]} {
+            set name shield[llength $shields]
+            lappend shields [list $c $name [dict get $shield_net $track]]
+            lappend ordered $name
+        } elseif {$track in $tracks($c) || $track in {VGA CZ TAPB}} {
+            lappend ordered $track
+        }
+    }
+    foreach track $tracks($c) {
+        if {$track ni $ordered} { lappend ordered $track }
+    }
+    set tracks($c) $ordered
+}
 
 set y 0
 for {set c 0} {$c <= $channels} {incr c} {
@@ -416,47 +445,170 @@ via3 $cz_x $cz_y
 lappend pins [list VGA [expr {$cx + 21.5}] $vga_y none $top_channel VGA]
 lappend pins [list CZ $cz_x $cz_y none $top_channel CZ]
 
+# The bottom plates belong to the output, which must follow VDD, so a met2
+# plane under them takes their area capacitance to VDD in place of the
+# substrate.  It joins the first VDD shield of the top channel.
+set top_shields [lsearch -all -inline -index 0 $shields $top_channel]
+set plane_track [lindex [lsearch -inline -index 2 $top_shields VDD] 1]
+set plane_y [track_y $top_channel $plane_track]
+rect metal2 [expr {$cx - 24.5}] [expr {$cy - 23.0}] -2.95 [expr {$cy + 23.0}]
+via2 -3.1 $plane_y
+
 # -----------------------------------------------------------------------------
 # Tracks and spines
 # -----------------------------------------------------------------------------
 
 # Nets in more than one channel, and every port, get a met4 spine right of
-# the rows.  Their tracks run out to it.
-set spines {}
+# the rows.  Their tracks run out to it.  The quiet nets come first, each
+# between VSS spines, so that no other track crosses to them.
+set spine_order {
+    VSS TAPA TAPB VSS VA VB VSS EB VSS IREF VSS ICAS VSS VBN VSS VBC VSS VBK VSS
+    VDD MG VDD BIASF VDD BF1 BF2 VDD VG VDD VGA VDD
+    VSS CS VSS D1 D2 VSS O1 SP6 ZN KICK PDL PDH
+}
 foreach pin $pins {
     lassign $pin net x y shape c
     dict lappend reach $net $c
 }
+set nets {}
 dict for {net list} $reach {
-    if {[llength [lsort -unique $list]] > 1 || $net in $ports} { lappend spines $net }
+    if {[llength [lsort -unique $list]] > 1 || $net in $ports} { lappend nets $net }
+}
+set spines {}
+foreach net $spine_order {
+    if {$net in $nets} { lappend spines $net }
+}
+foreach net $nets {
+    if {$net ni $spines} { lappend spines $net }
 }
 set spine_x0 [expr {$widest + 2.0}]
+
+proc spine_xs {net} {
+    global spines spine_x0 pitch
+    return [lmap index [lsearch -all -exact $spines $net] { expr {$spine_x0 + $index * $pitch} }]
+}
 
 foreach pin $pins {
     lassign $pin net x y shape c track
     dict lappend spans [list $c $track $net] $x
 }
+
+# Matched pairs span the same length of channel.  Where only one of a pair
+# has pins, the other gets a dummy track if its channel order lists one.
+set matched {TAPA TAPB VA VB D1 D2}
+for {set c 0} {$c <= $channels} {incr c} {
+    foreach {first second} $matched {
+        set keys [list [list $c $first $first] [list $c $second $second]]
+        set xs {}
+        foreach key $keys net [list $first $second] {
+            if {[dict exists $spans $key]} {
+                lappend xs {*}[dict get $spans $key]
+            } elseif {$net ni $tracks($c)} {
+                set xs {}
+                break
+            }
+        }
+        if {$xs eq ""} { continue }
+        set ends [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        foreach key $keys { dict lappend spans $key {*}$ends }
+    }
+}
+
+# supply tracks cover their neighbours, out to the neighbours' spines
+proc reach_of {c track} {
+    global spans
+    dict for {key xs} $spans {
+        lassign $key channel name net
+        if {$channel == $c && $name eq $track} { return [concat $xs [spine_xs $net]] }
+    }
+    return {}
+}
+foreach shield $shields {
+    lassign $shield c name net
+    dict set spans [list $c $name $net] {}
+}
+dict for {c order} $orders {
+    foreach track $tracks($c) index [lsearch -all $tracks($c) *] {
+        set net [expr {[string match shield* $track] ? [lindex [lsearch -inline -index 1 $shields $track] 2] : $track}]
+        if {$net ni {VSS VDD}} { continue }
+        set xs {}
+        foreach neighbour [list [expr {$index - 1}] [expr {$index + 1}]] {
+            if {$neighbour >= 0 && $neighbour < [llength $tracks($c)]} {
+                lappend xs {*}[reach_of $c [lindex $tracks($c) $neighbour]]
+            }
+        }
+        dict lappend spans [list $c $track $net] {*}$xs
+    }
+}
+
 dict for {key xs} $spans {
     lassign $key c track net
     set ty [track_y $c $track]
-    set spine [lsearch -exact $spines $net]
-    if {$spine >= 0} {
-        set sx [expr {$spine_x0 + $spine * $pitch}]
+    foreach sx [spine_xs $net] {
         lappend xs $sx
         via3 $sx $ty
-        dict lappend spine_ys $net $ty
+        dict lappend spine_ys $sx $ty
     }
     rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$ty - 0.2}] \
         [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$ty + 0.2}]
 }
 
-dict for {net ys} $spine_ys {
-    set sx [expr {$spine_x0 + [lsearch -exact $spines $net] * $pitch}]
+foreach {first second} $matched {
+    set pair [concat [spine_xs $first] [spine_xs $second]]
+    set ys [concat {*}[lmap sx $pair { dict get $spine_ys $sx }]]
+    foreach sx $pair { dict lappend spine_ys $sx [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] }
+}
+
+# VDD underlay
+# The gate drive and its filtered copy must follow VDD, so met1 under their
+# tracks and met2 under their spines take the wiring capacitance to VDD in
+# place of the substrate.  Each met1 strip runs out past the spines to a via
+# stack on the nearest VDD track.
+set followers {VG VGA BIASF BF1 BF2 MG}
+set tail [expr {$spine_x0 + [llength $spines] * $pitch + 0.5}]
+dict for {key xs} $spans {
+    lassign $key c track net
+    if {$net ni $followers || ![dict exists $orders $c]} { continue }
+    set index [lsearch -exact $tracks($c) $track]
+    set supply {}
+    foreach other $tracks($c) place [lsearch -all $tracks($c) *] {
+        lassign [lindex $shields [lsearch -index 1 $shields $other]] - - shield
+        if {($other eq "VDD" || ($shield eq "VDD" && [string match shield* $other]))
+            && ($supply eq "" || abs($place - $index) < abs($supply - $index))} {
+            set supply $place
+        }
+    }
+    set ty [track_y $c $track]
+    set sy [track_y $c [lindex $tracks($c) $supply]]
+    rect metal1 [expr {[tcl::mathfunc::min {*}$xs] - 0.9}] [expr {$ty - 0.9}] [expr {$tail + 0.3}] [expr {$ty + 0.9}]
+    via1 $tail $ty v
+    rect metal2 [expr {$tail - 0.15}] [expr {min($ty, $sy)}] [expr {$tail + 0.15}] [expr {max($ty, $sy)}]
+    via2 $tail $sy
+    rect metal3 [tcl::mathfunc::max {*}[spine_xs VDD]] [expr {$sy - 0.2}] [expr {$tail + 0.3}] [expr {$sy + 0.2}]
+}
+
+set vdd_ys [concat {*}[lmap sx [spine_xs VDD] { dict get $spine_ys $sx }]]
+foreach net $followers {
+    foreach sx [spine_xs $net] {
+        set ys [dict get $spine_ys $sx]
+        rect metal2 [expr {$sx - 0.4}] [expr {[tcl::mathfunc::min {*}$ys] - 0.5}] \
+            [expr {$sx + 0.4}] [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
+        foreach vy [lsort -unique $vdd_ys] {
+            if {$vy > [tcl::mathfunc::min {*}$ys] && $vy < [tcl::mathfunc::max {*}$ys]} { via2 $sx $vy }
+        }
+    }
+}
+
+set labelled {}
+foreach net $spines index [lsearch -all $spines *] {
+    set sx [expr {$spine_x0 + $index * $pitch}]
+    set ys [dict get $spine_ys $sx]
     set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
     set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
     rect metal4 [expr {$sx - 0.2}] $y1 [expr {$sx + 0.2}] $y2
     set number [lsearch -exact $ports $net]
-    if {$number >= 0} {
+    if {$number >= 0 && $net ni $labelled} {
+        lappend labelled $net
         box values [grid [expr {$sx - 0.2}]] [grid [expr {$y2 - 0.4}]] [grid [expr {$sx + 0.2}]] [grid $y2]
         label $net FreeSans 0.3um 0 0 0 c metal4
         port make [expr {$number + 1}]

@@ -25,30 +25,15 @@ The macro contains four leaf blocks, each a hand-written SPICE subcircuit in spi
 
 ## 2. Results
 
-Every figure below comes from the schematic, in the sign-off run of 2026-12-25 (`signoff run signoff/okabias.toml`, schematic netlists, no layout extracted). The worst figure over the corners the row names is shown, with where it fell.
+Every figure below comes from the sign-off run of @RUNDATE@ (`signoff run signoff/okabias.toml`, in the CI run of a clean clone at commit @COMMIT@), with the extracted core and the start-up block, the sinks and the PD driver from their schematics. The worst figure over the corners that the row names is shown, with where it fell.
 
-| Row | Limit | Worst figure | Where | State |
-|---|---|---|---|---|
-| function at typical: each output, 0.5 V to supply | 7 to 13 uA | 9.86 uA (9.86 to 9.89) | tt | met |
-| output current, every corner and temperature | 7 to 13 uA | 11.50 uA (8.66 to 11.50) | ff_hot, 27 C, 1.98 V | met |
-| drift from the 27 C value, -40 to 105 C | at most 2% (stretch 1%) | 0.86% | tt | met, stretch met |
-| matching, sigma of each output less the mean of eight | at most 1% | 0.48% (0.29 to 0.48) | tt, 30 samples | met |
-| supply sensitivity, DC to 100 kHz | at most -30 dB | -38.6 dB | ff_hot | met |
-| supply sensitivity, to 100 MHz | at most -10 dB | -12.7 dB | ss_cold | met |
-| wake-up after power-down | at most 10 us | 5.86 us | ff_hot | met |
-| supply current | at most 80 uA | 55.7 uA | tt | met |
-| power-down current | at most 0.5 uA | 0.37 nA | ff_hot | met |
-| output after a slow supply ramp | 7 to 13 uA | 11.39 uA (8.69 to 11.39) | ff_hot | met |
-| loop phase margin (double injection) | at least 45 degrees | 60.8 degrees | ff_hot | met |
-| output noise at 10 kHz (stretch) | at most 5 pA/rtHz | 32.0 pA/rtHz | ff_hot | unmet, listed |
-| model against transistors | at most 0.5% | not built | | listed |
-| amplifier tail margin (project) | at least 0.1 V | 0.33 V | ss_cold | met |
-| amplifier offset against supply (project) | at most 0.86 mV/V | 0.008 mV/V | ss_cold | met |
-| output current, 30 mismatch samples (project) | 7 to 13 uA | 1.8 uA in 1 run; 3 of 60 runs low | ff_hot, ss_cold | unmet, listed |
-| wake-up, 30 mismatch samples (project) | at most 10 us | 3.69 us | ss_cold | met |
-| testbench load pin voltage (project) | at least 0.5 V | 0.79 V | ss_cold | met |
+@README_TABLE@
 
-The sign-off's last line for this run is SIGNOFF OPEN: every failing item is on the pending list, signoff/pending, which also names what is not built yet (the model, the drawn core and its layout checks, the planted layout fault).
+The sign-off's last line for this run is SIGNOFF @VERDICT@. Every failing item stands on the pending list, signoff/pending, which CI prints, with the items not built yet (the model and its block benches).
+
+The drawn core has its own configuration, signoff/okabias_core.toml: no DRC error in either deck, an LVS match and the planted layout fault caught, with its core-current row open until the start-up block is drawn.
+
+`make mismatch200` (200 mismatch samples of the dc and equilibria testbenches at ss_cold and ff_hot) and `make crossings` (each block's shortest testbench at the crossings of the specification's ranges) are not part of CI. Their results are in the datasheet, section 7. @M200SUMMARY@
 
 ## 3. Tools
 
@@ -59,6 +44,7 @@ The project needs these tools on the machine:
 | ngspice 45 | every simulation |
 | SKY130 kit (sky130A) under `PDK_ROOT` | device models and the sky130_fd_sc_hd buffer that drives PD in the testbenches |
 | `signoff` | runs the benches at the locked corners and judges every row; its last line, SIGNOFF PASS, is the only sign-off |
+| Magic | draws the core from the kit's device generators (`make layout`) |
 | Python 3.11 with the packages of requirements.txt | measurements, tests and plots, installed into build/venv by the Makefile |
 
 ## 4. Commands
@@ -71,15 +57,16 @@ The tests set up the same environment, run the measurement tests, run `signoff r
 
     make test
 
-Both stop with an error message when ngspice, the kit under `PDK_ROOT` or `signoff` is missing.
+Both build the drawn core first (`make layout`, into build/layout), and both stop with an error message when ngspice, Magic, the kit under `PDK_ROOT` or `signoff` is missing. The whole of CI (`.ci/run`, which calls `make test`) took @CITIME@ minutes on 8 cores in a clean clone.
 
 ## 5. Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | the top level and one subcircuit file for each leaf block |
+| layout/ | the Magic script that draws the core, and the script that pictures it |
 | bench/ | ngspice testbenches and the shared fixture (output load, PD driver, current probes) |
 | measure/ | Python measurements run after each testbench |
 | tests/ | pytest tests of the measurements, test inputs in tests/cases, planted faults in tests/faults |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations, the locked limits, the pending list, the records of attempts on unmet rows, and the crossings configuration |
 | doc/ | datasheet, design review, failure log and plots |
