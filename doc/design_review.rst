@@ -40,43 +40,43 @@ The first review reported these faults.
      - high
      - The start-up judges pnp conduction instead: VA against a replica pnp fed with about 1/30 of the branch current (the plan had 1/20; the smaller feed keeps the block under 1 uA at ff_hot).
      - startup, case held low current (VG held for 4 to 6 uA, released at 1 us); wakeup_mismatch (wakeup with 30 samples at ss_cold)
-     - Met: the held case settles at every corner. wakeup_mismatch met in all 30 samples at ss_cold, @WMM@. A low-current state that the comparator sees but the kick could not end was found later and is closed (section 4).
+     - Met: the held case settles at every corner. wakeup_mismatch met in all 30 samples at ss_cold, 3.79 to 4.18 us. A low-current state that the comparator sees but the kick could not end was found later and is closed (section 4).
    * - 2
      - A start-up that turns itself off lets the core fall back on a slow ramp at ss_cold, and after release VG = VDD is also a DC solution, so benches built on .op are ambiguous.
      - high
      - The start-up stays armed and acts at DC outside power-down. Its hysteresis was later removed (Okabias failures, section 4.10).
      - startup cases at every corner (slow ramp, dwell at 1.2 V, 1 us ramp, 20 ns PD pulse during the kick, dip to 1.1 V); dc compares its .op with a settled power-up transient
-     - Met: every case settles at tt, ss_cold and ff_hot. @ROW2@
+     - Met: every case settles at tt, ss_cold and ff_hot. The dc operating point agrees with the settled transient within 0.5% at every corner point and in all 60 mismatch runs; one of them (ss_cold sample 27) still needed the transient fallback and agreed.
    * - 3
      - A VCAS filter outside the wake-up bypass leaves the cascodes off 10 us after release at every corner.
      - high
      - No series resistor on VGN or VCAS. Both are decoupled by MIM at their diodes, now with a corner near 0.8 MHz, and no bypass is built.
      - wakeup from the power-down state with no .ic, printing VGN and VCAS 1 us after release
-     - Met: @ROW3@
+     - Met: 3.96 us (ss_cold), 5.06 us (tt), 5.99 us (ff_hot). One microsecond after release VGN stands at 0 to 23% and VCAS at 0 to 35% of their final values.
    * - 4
      - With the amplifier inside the core and VG a single net, the loop has no break point and the stability row cannot be measured.
      - high
      - okabias_core has separate pins VGA and VG, joined at the top level.
      - loop at every corner, printing phase margin, crossover and low-frequency phase
-     - Met: @ROW4@
+     - Met: phase margin 51.2 (ff_hot) to 52.1 degrees (ss_cold) with the extracted core, crossover 1.20 to 1.68 MHz.
    * - 5
      - Supply rejection had no budget: a VSS-referred output stage leaves every PMOS source exposed above crossover, and offset that moves with VDD reaches the output.
      - high
      - Crossover of 1 MHz or more, PMOS gates referred to VDD above it, offset moving under 0.86 mV/V, under 10 fF from VDD to VGN and VCAS.
      - psrr at every corner; amp_offset_supply row at ss_cold and ff_hot; crossover printed by loop
-     - @ROW5@
+     - Met with the extracted core after its routing was shielded (Okabias failures, section 6.2): -32.5 dB or less from DC to 100 kHz and -10.6 dB or less to 100 MHz; offset slope 0.0089 mV/V or less; crossover 1.20 to 1.68 MHz.
    * - 6
      - A pfet_01v8 input pair on the taps needs 1.03 to 1.10 V of VSG at ss, -40 C and 1.62 V, which leaves the tail in triode.
      - high
      - The pair is pfet_01v8_lvt in its own well tied to its common source, with k = 0.5.
      - amp_tail row at ss_cold (tail VSD above VDSsat, at least 0.1 V)
-     - Met: @ROW6@
+     - Met: 0.33 V of margin at ss_cold.
    * - 7
      - The drift budget left out the kit's own curvature: tc2 of res_high_po and the pnp's curvature give about 0.9% of sag, and the small pnp unit fails drift outright.
      - medium
      - pnp_05v5_W3p40L3p40, one unit segment for R1 and R2, R2/R1 chosen for the least drift, a 0.9% curvature budget.
      - tempco at tt; the model's block benches and its sag test
-     - Drift met at tt (@DRIFT@). The model, its block benches and its sag test are not built yet (listed).
+     - Drift met at tt (0.86%). The model, its block benches and its sag test are not built yet (listed).
    * - 8
      - A filter resistor on the sink bias adds gm times its own noise, and the amplifier needs about 12 uA for 15 nV/rtHz.
      - medium
@@ -88,13 +88,13 @@ The first review reported these faults.
      - medium
      - Offset sigma 0.7 mV (240 um2 lvt pair), PMOS copy sigma 0.7% (120 um2).
      - iout_mismatch (dc with 30 samples at ss_cold and ff_hot)
-     - @ROW9@
+     - Met: all 60 samples lie within 7 to 13 uA (7.93 to 9.59 uA at ss_cold, 10.49 to 12.41 uA at ff_hot).
    * - 10
      - Narrow R2 tap dividers mismatch by about 0.4%, which is 2.7% sigma at the output.
      - medium
      - Tap halves 1.41 um wide in a common-centroid row; R1 set for 9.8 to 10 uA at tt.
      - iout_mismatch as in 9; match0 to match7 (30 samples at tt); the model's 3-sigma output (not built)
-     - Matching sigma @MATCH@ of the mean at tt. The model's 3-sigma output is not built yet (listed).
+     - Matching sigma 0.29 to 0.51% of the mean at tt. The model's 3-sigma output is not built yet (listed).
    * - 11
      - The R2 taps put about 6.3 pA/rtHz into the core current at 10 kHz, and an unfiltered sink bias passes it on, so the noise stretch row cannot be met without a filter near 300 Hz.
      - medium
@@ -106,7 +106,7 @@ The first review reported these faults.
      - medium
      - tempco prints the largest absolute departure and sweeps in 1 C steps.
      - tempco; known-answer tests of the drift measurement in tests/test_figures.py
-     - Met: @DRIFT@ at tt; the drift tests pass.
+     - Met: 0.86% at tt; the drift tests pass.
 
 3. Second review
 ================
@@ -128,25 +128,25 @@ The second reading reported these cases.
      - high
      - A weak pull-up that needs no core current turns the VG pull-down on outside power-down until QA conducts.
      - startup and wakeup repeat every case with gmin = 1e-15 at every corner; the planted fault start_no_default_kick removes the pull-up
-     - Met: every case settles at every corner with either gmin; @FAULTSU@
+     - Met: every case settles at every corner with either gmin; the planted fault start_no_default_kick fails the startup row.
    * - S2
      - Breaking the loop between VGA and VG with every VG load on the VG side leaves the amplifier unloaded, so the pole of its output stage is missed and the margin is overstated.
      - high
      - loop keeps the loop closed at DC and combines voltage and current injection between VGA and VG (Middlebrook).
      - loop at every corner; loop_plain repeats the plain break for comparison
-     - Met: @PM@. At tt, loop_plain read 82.1 degrees against 63.7 from double injection on the schematic (make blocks, first landing).
+     - Met: 51.2 (ff_hot) to 52.1 degrees (ss_cold) with the extracted core. At tt, loop_plain read 82.1 degrees against 63.7 from double injection on the schematic (make blocks, first landing).
    * - S3
      - A VG-to-VDD capacitor with a VSS-referred first stage and an NMOS output stage holds VG to VSS up to the second pole, which fails supply rejection near 1 MHz.
      - high
      - The capacitor option was never built: a folded first stage referred to VDD drives a PMOS output stage, with the Miller capacitor from its gate to VG.
      - psrr at every corner
-     - @PSRRS3@
+     - Met: -32.5 dB or less below 100 kHz and -10.6 dB or less to 100 MHz with the extracted core.
    * - S4
      - A diode-connected pfet_01v8 load on 1.62 V holds the pins near 0.3 V at ss_cold, under the 0.5 V compliance floor, so benches there judge a sink out of saturation.
      - medium
      - The load mirror is a diode-connected pfet_01v8_lvt (W=10 L=1); every loaded bench fails when a pin sits under 0.5 V.
      - load_pin row at every corner; the pin guard in measure/post.py
-     - Met: the lowest pin is @PINV@ at ss_cold, and every loaded bench checks its pins.
+     - Met: the lowest pin is 0.79 V at ss_cold, and every loaded bench checks its pins.
 
 4. Found in the sign-off runs
 =============================
@@ -168,7 +168,7 @@ The design's own runs found this fault after both reviews.
      - high
      - The cause is the PMOS copies' mismatch in weak inversion, not the amplifier's offset alone. While KICK is high, XMNJ injects one eighth of MPA's current into TAPA, so the amplifier lowers VG with its own gain, and the comparator's hysteresis is removed (Okabias failures, sections 3.8 and 4.10).
      - iout_mismatch (30 samples at ss_cold and ff_hot, operating point against settled transient); equilibria with 30 samples at tt, ss_cold and ff_hot (rows one_point_down and one_point_up)
-     - @R1@
+     - Met: iout_mismatch holds in all 60 runs (7.93 to 12.41 uA), and the equilibria testbench finds exactly one DC solution each way in all 90 samples (30 at each of tt, ss_cold and ff_hot). The 200-sample run is in the Okabias datasheet, section 7.2.
 
 5. Review of the start-up shift
 ===============================
@@ -202,7 +202,7 @@ The review reported these faults.
      - medium
      - Bring the comparator's offset near 5 mV with four times the area in its pair and mirror, with the tail copy sized so that the kick still releases in time (Okabias failures, section 4.9), or restore a hysteresis that releases at two to three replica currents and re-arms at one.
      - A comparator testbench with 30 samples at ss_cold printing its input offset, and equilibria with 30 samples at ss_cold and at ff, -40 C, 1.98 V printing the tap difference at the kick's release, with their ratio printed as a margin in sigma.
-     - Open. No second state was found: one DC solution each way in all 90 samples of equilibria, and the 60 dc runs with mismatch lie from @MMLO@ to @MMHI@ uA. The comparator's own offset was not measured and its margin in sigma is not printed.
+     - Open. No second state was found: one DC solution each way in all 90 samples of equilibria in the sign-off run and in all 400 of make mismatch200, and the 60 dc runs with mismatch lie from 7.93 to 12.41 uA. The comparator's own offset was not measured and its margin in sigma is not printed.
    * - 14
      - The shift closes a fast loop of its own. Current into TAPA lifts VA by about 20 mV near the release at -40 C, so QA looks three times larger to the comparator, which partly releases on its own shift. The loop through the comparator (gain near 300), XMNS against the 0.16 uA pull-up (near 300) and XMNJ into TAPA and VA (near 0.2) has a gain of about ten thousand, two poles in the tens of kilohertz at SENSE and KICK and a third of a few megahertz at TAPA through XMI2's gate. By this estimate it has no phase margin, so KICK can hunt, and switch XMNKV's 4 to 6 uA on VG with it, wherever the core lingers near the release, on a slow ramp, in the dwell at 1.2 V or in the state of finding 13.
      - medium
@@ -214,19 +214,19 @@ The review reported these faults.
      - low
      - Clamp JN and VBK with short minimum devices (W=0.42 L=0.15), as was done for XMZS and XMPWS, or give JN some tens of femtofarads.
      - pd at ff, -40 C, 1.98 V and at ff_hot, printing the largest voltage across any gate through the release edge, with its device.
-     - Measured and listed: pd prints the largest gate-oxide voltage with its device. With W=0.42 L=0.5 clamps on JN, MG and VBK it is 2.05 V on the schematic and @OXFF@ V with the extracted core at ff_hot, at XMNJ on entry, where the route of KICK beside PDL pulls KICK below VSS (row pd_oxide, unmet).
+     - Measured and listed: pd prints the largest gate-oxide voltage with its device. With W=0.42 L=0.5 clamps on JN, MG and VBK it is 2.05 V on the schematic at ff_hot. With the first drawn core it was 2.16 V at XMNJ on entry, where the route of KICK beside PDL pulled KICK below VSS; with the shielded routing it is 2.09 V at XMZS (PDH against ZN) on entry (row pd_oxide, unmet and listed).
    * - 16
      - A 20 ns power-down pulse at the operating point now becomes a partial power-down. PDL falls within about 10 ns through XMNB1 and rises again over about 0.1 us, while PDH rises over about 0.1 us and gets only part way, so the PMOS clamps act for most of 0.1 us and the NMOS clamps little and late. XSP3 lifts BIASF toward VDD and XSP2 lifts O1, while VBN keeps XMN7 and XMZD on, so ZN stays low until VBN has decayed through XMNB and the tail is off meanwhile, as in Okabias failures, section 3.6. By estimate VG first falls with XMN7 and then rises with BIASF's charge through XMFD by a few hundred millivolts, so the core overshoots and then loses most of its current before the kick restarts it, and ZN fires within about 0.2 us. No failure is shown by hand, but the startup cases pulse only during the kick.
      - low
      - None proposed before the case is run. If it fails, stretch short PD pulses in the buffer so that PDH always reaches VDD.
      - A startup case with 20 and 50 ns PD pulses at the settled operating point at ss_cold and ff_hot, printing the time to 1% after the pulse (at most 10 us) and the peak output.
-     - Met: the pulse testbench applies 20 ns and 50 ns pulses at the operating point, and every output is back within 1% in at most @PULSE@ us (row pulse_recovery, every corner).
+     - Met: the pulse testbench applies 20 ns and 50 ns pulses at the operating point, and every output is back within 1% in at most 7.31 us (row pulse_recovery, every corner).
    * - 17
      - KICK now runs from okabias_startup into the drawn core, but its wire-load estimate is still the 3 fF inside okabias_startup. XMNJ's gate (about 14 fF) and the route between the blocks add a third to a half to KICK's capacitance, so with 0.16 uA of pull-up at ss_cold KICK re-arms after a collapse that much slower than the 0.5 us that the start-up's sizing assumes.
      - low
      - Add a wire-load estimate for the route on KICK and recheck the rise time.
      - wakeup at ss_cold printing KICK's rise to VDD/2 after release.
-     - Met: KICK's route inside the core is now extracted with the core. Wake-up takes @WAKESS@ us at ss_cold and KICK rises past VDD/2 about 0.2 us after release there (hand run of the wakeup deck with KICK saved).
+     - Met: KICK's route inside the core is now extracted with the core. Wake-up takes 3.96 us at ss_cold and KICK rises past VDD/2 about 0.2 us after release there (hand run of the wakeup deck with KICK saved).
 
 The same reading found these sound. With KICK high the shift at TAPA is one
 sixteenth of VA, which beats three sigma of the amplifier's offset above
@@ -283,26 +283,26 @@ from the runs named in section 7.
      - wakeup and idd judged settling against the record's own last sample, so a flat 20 pA record read 0.00 us and a wake into 1.8 uA read 1.38 us, both met, and idd read a dead macro's current as met.
      - high
      - Each deck runs its own power-up transient, and both posts fail unless every output's final current lies within 7 to 13 uA and within 1% of that settled value.
-     - wakeup and idd at every corner; known-answer tests of a flat 20 pA record and of a wake into 1.8 uA, both of which must fail
-     - Met: both posts pass at every corner (@WAKEUPFIG@), and the known-answer tests of the flat record and of the wake into 1.8 uA fail as they must.
+     - wakeup at every corner and idd at tt; known-answer tests of a flat 20 pA record and of a wake into 1.8 uA, both of which must fail
+     - Met: wakeup passes at every corner and idd at tt (wake-up 3.96 to 5.99 us, and every output's final current within 1% of the settled power-up), and the known-answer tests of the flat record and of the wake into 1.8 uA fail as they must.
    * - L3
      - Power-down left nodes off the rails (VBK at 2.39 V and SP6 at 2.43 V at ff_hot, VE near 0.2 V, BF1 at -0.53 V, HYS, KICK and ZN near -0.4 V), with 2.64 V across XMSK's gate at ff, -40 C and 1.98 V.
      - high
      - Clamps on every node that floats, long pull-ups that rest at VDD behind a short switch, filter gates on VDD, slow release edges (Okabias failures, sections 3.9 and 3.10).
      - pd at every corner, which fails on any node of the macro more than 50 mV from a rail at the end of its dwell and prints the largest voltage across any gate oxide through entry and exit (row pd_oxide, at most 1.98 V)
-     - Rails met: every node lies within 50 mV of a rail in power-down at every corner. pd_oxide unmet and listed: @OXIDEFIG@.
+     - Rails met: every node lies within 50 mV of a rail in power-down at every corner. pd_oxide unmet and listed: 2.09 V at ff_hot (XMZS, PDH against ZN on entry), 1.92 V at tt and 1.74 V at ss_cold.
    * - L4
      - The amplifier's offset against supply came from two operating points with no check against a settled transient, so a low state there would pass unseen.
      - medium
      - The amp testbench runs a settled power-up at the corner supply, at 1.62 V and at 1.98 V, and its post fails unless each operating point agrees with it (outputs within 1%, taps within 0.1 mV).
-     - amp at every corner; row amp_offset_supply at ss_cold and ff_hot
-     - Met: every operating point agrees with its settled power-up at every corner; @AMPFIG@.
+     - amp at ss_cold and ff_hot (rows amp_tail and amp_offset_supply)
+     - Met: every operating point agrees with its settled power-up at ss_cold and ff_hot; tail margin 0.33 V at ss_cold, offset slope 0.0075 to 0.0089 mV/V.
    * - L5
      - At tt, 2 of 30 mismatch samples of the dc testbench stopped without a solution in the compliance sweep.
      - medium
      - The fallback operating point saw a supply of 0 V, and a dc sweep re-solved its first point into a false state. The supply is a flat pwl with a ramp set by alter, and the compliance range is a slow ramp inside the settled transient (Okabias failures, sections 5.5 and 5.6).
      - dc at every corner point and with 30 samples at ss_cold and ff_hot
-     - Met: @DCFIG@.
+     - Met: no dc run stopped, at any corner point or in any of the 60 mismatch runs. One run (ss_cold sample 27) still needed the transient fallback and agreed with its settled transient within 0.5%.
    * - L6
      - The wakeup and startup testbenches' operating points needed ngspice's transient fallback, which hints at nodes that float in power-down.
      - low
@@ -314,13 +314,13 @@ from the runs named in section 7.
      - low
      - The pin testbench prints the capacitance into IOUT0 at 10 and 100 MHz, and the datasheet states it.
      - pin at every corner
-     - Stated: @PINFIG@ at 10 MHz (pin testbench, device capacitance of the schematic sinks, no wire). The drawn core does not touch the output pins.
+     - Stated: 2.41 fF at 10 MHz at tt and 2.37 to 2.49 fF over the three corners (``signoff sim signoff/okabias.toml pin --corner tt,ss_cold,ff_hot``), the device capacitance of the schematic sinks with no wire. The drawn core does not touch the output pins.
 
 7. Runs
 =======
 
 Unless a row names another run, a state above comes from the sign-off run
-of @RUNDATE@ in the CI run of a clean clone at commit @COMMIT@
+of 2026-12-25 in the CI run of a clean clone at commit 269cafa
 (``signoff run signoff/okabias.toml`` and ``signoff run
 signoff/okabias_core.toml``), with the extracted core and the start-up
 block, the sinks and the PD driver from their schematics. The 200-sample

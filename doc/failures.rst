@@ -180,7 +180,8 @@ the amplifier lowers VG with its own gain and damping. The shift fades as
 the comparator releases KICK, by which time the pnps' own tap difference is
 12 to 15 mV. With KICK low, XMNJ leaks under a picoampere into TAPA. The
 closed loop now has one DC solution in every one of 90 samples of the
-equilibria testbench (30 each at tt, ss_cold and ff_hot), and the dc
+equilibria testbench in the sign-off run (30 each at tt, ss_cold and ff_hot)
+and in all 400 of the 200-sample run at ss_cold and ff_hot, and the dc
 testbench finds no low state in its 60 mismatch runs.
 
 3.9 Nodes off the rails in power-down
@@ -214,16 +215,29 @@ power-down, and one run read -69 V there at release. These were changed:
 - The filter devices XMF1 to XMF3 have their gates on VDD instead of PDL.
   They are off in power-down either way, because both of their ends go to
   VDD, and a PDL edge no longer moves their channel charge.
-- The power-down buffer releases over about 0.1 us (XMPB1 and XMNB2 at
-  W=0.42 L=2), so most of a clamp's charge flows out through it while it
-  still conducts, and XMNB1 (W=0.42 L=0.5) makes PDL fall in about 25 ns.
+- The power-down buffer releases slowly (XMPB1 and XMNB2 at W=0.42 L=2,
+  PDL rising in 36 to 61 ns), so most of a clamp's charge flows out through
+  it while it still conducts. XMNB1 is W=0.42 L=0.5, and PDL falls in about
+  3 ns on entry.
 - XSP1, XSP4 and XMCJ are W=0.42 L=0.5.
 
 The largest voltage across a gate oxide fell from 2.63 V to 2.05 V at
-ff_hot on the schematic. On the extracted core it is 2.16 V, at XMNJ on
-entry, where the route of KICK beside PDL pulls KICK to about -0.2 V while
-JN sits at VDD. Every node is now within 50 mV of a rail in power-down, but
-the row pd_oxide (at most 1.98 V) stays unmet and listed.
+ff_hot on the schematic. With the first drawn core it was 2.16 V, at XMNJ
+on entry, where the route of KICK beside PDL pulled KICK to about -0.2 V
+while JN sat at VDD. With the shielded routing of section 6.2 it is 2.09 V,
+at XMZS on entry (PDH against ZN). Every node is now within 50 mV of a rail
+in power-down, but the row pd_oxide (at most 1.98 V) stays unmet and listed.
+
+3.11 Output above 13 uA in 1 of 200 samples at ff_hot (open)
+-------------------------------------------------------------
+
+The 200-sample run of the dc testbench (make mismatch200) puts ff_hot
+sample 48 at 13.44 uA, against 9.93 to 12.41 uA in the other 199 and in the
+30-sample row. The nominal ff_hot current is 11.4 uA, so 13 uA is about three
+sigma of the amplifier's offset and the PMOS copies' mismatch above it
+(finding 9 of the design review). No fix is tried yet: a larger input pair
+or larger PMOS copies would narrow the spread, at the cost of area and of the
+loop's crossover.
 
 4. Start-up block
 =================
@@ -375,6 +389,30 @@ ff_hot, 0.18 V above the supply. With Gear integration the overshoot is
 gone, so it was the trapezoidal rule's and not the circuit's. The pd
 testbench uses Gear integration.
 
+5.8 Fallback operating point off by up to 2%
+--------------------------------------------
+
+In the sign-off run with the extracted core, sample 12 at ss_cold failed the
+dc testbench's check: its operating point read 8.879 uA on IOUT1 against
+8.682 uA from the settled transient. Newton's method had failed there, and
+ngspice's transient fallback leaves branch currents 0.3 to 2% off, depending
+on how long it runs. With 1 TOhm from every node to ground (rshunt), gmin
+stepping converges and the operating point equals the settled transient to
+the last digit. Every simulation now sets rshunt=1e12, which adds 2 pA a
+node. It does not cure every case: in the 200-sample run at ss_cold, 11 runs
+still fell back, and 3 of them (samples 25, 74 and 150) disagreed with their
+settled transients by 2.5%, 41% and 0.6%, while the settled transients and
+the compliance ramps of the same runs lie from 8.1 to 9.2 uA.
+
+5.9 Start-up testbench took 18 minutes a corner
+-----------------------------------------------
+
+With six extracted cores in one deck, 20 ns steps over 450 us made the
+startup testbench take about 18 minutes a corner, and the planted fault
+start_no_default_kick runs it again at every corner. With steps of at most
+100 ns the run takes about 4.5 minutes at ss_cold and prints the same
+figures to five digits.
+
 6. Layout
 =========
 
@@ -384,3 +422,24 @@ testbench uses Gear integration.
 Drawn at W=0.42 L=0.15, XSP1, XSP4 and XMCJ left metal2 spacing and metal1
 area errors where the script's straps meet their contacts. They are drawn
 at W=0.42 L=0.5, which the script wires cleanly.
+
+6.2 Routing couplings spoiled supply rejection
+----------------------------------------------
+
+With the first drawn core every macro testbench met its row except supply
+rejection, which read -24.1 dB to 100 kHz and -2.0 dB to 100 MHz at ff_hot
+against -30 and -10 dB (the schematic gives -40.6 and -14.2 dB at tt). The
+amplifier's input difference per volt of supply ripple was five times the
+schematic's from 30 kHz to 2 MHz. Removing groups of extracted capacitors
+showed that the couplings between nets, not the capacitance to the rails,
+did most of it, and no single net was to blame: TAPA coupled to VG and KICK
+while TAPB did not, TAPB coupled to both drains of the input pair, VB saw
+three times VA's capacitance to VDD, and the amplifier's bias nets (BIASF,
+VBN, VBC, VBK, MG) each picked up 17 to 29 fF from a moving net. The routing
+now gives every channel an explicit track order: the taps, the core nodes,
+the pair's drains, IREF, ICAS and the NMOS bias nets run between VSS shield
+tracks, the VDD-referred nets (BIASF, MG, BF1, BF2, VG, VGA) between VDD
+shields with VDD metal under them, and matched pairs get equal lengths and
+the same neighbours. Supply rejection is now met with little margin; about
+60 fF from VG, VGA and BIASF to VSS remains inside the device cells and the
+Miller capacitor's edges.

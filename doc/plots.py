@@ -18,7 +18,7 @@ from measure.table import read_table
 
 RUN = "build/typical/spec"
 OUT = "doc/plots"
-SOURCE = "extracted core with the start-up and sinks from the schematic, typical corner, from `make typical`"
+SOURCE = "extracted core, tt, make typical"
 
 
 def _table(bench, name):

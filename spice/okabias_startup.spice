@@ -12,10 +12,10 @@
 * moves fast leaves its channel charge on a node that nothing else holds, which
 * lifted such nodes up to 0.5 V above VDD.  With edges of tens of ns most of
 * the charge flows back out through the clamp while it still conducts.
-XMNB1  PDL   PD    VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ PDL falls in about 25 ns, so routes beside it couple less
-XMPB1  PDL   PD    VDD   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=2   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ slow release, PDL rises in about 0.1 us
-XMNB2  PDH   PDL   VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=2   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ slow release, as XMPB1
-XMPB2  PDH   PDL   VDD   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=1   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ PDH rises in about 0.1 us, so clamps to VSS close gently
+XMNB1  PDL   PD    VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ PDL falls in about 3 ns, a gentler edge on routes beside it
+XMPB1  PDL   PD    VDD   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=2   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ slow release, PDL rises in 40 to 60 ns
+XMNB2  PDH   PDL   VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=2   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ slow release, PDH falls in about 20 ns
+XMPB2  PDH   PDL   VDD   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=1   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ PDH rises in 20 to 45 ns, so clamps to VSS close gently
 
 * vg pull-up
 * Every other path on VG is off in power-down, so the pull-up is weak.  A fast

@@ -25,15 +25,38 @@ The macro contains four leaf blocks, each a hand-written SPICE subcircuit in spi
 
 ## 2. Results
 
-Every figure below comes from the sign-off run of @RUNDATE@ (`signoff run signoff/okabias.toml`, in the CI run of a clean clone at commit @COMMIT@), with the extracted core and the start-up block, the sinks and the PD driver from their schematics. The worst figure over the corners that the row names is shown, with where it fell.
+Every figure below comes from the sign-off run of 2026-12-25 (`signoff run signoff/okabias.toml`, in the CI run of a clean clone at commit 269cafa), with the extracted core and the start-up block, the sinks and the PD driver from their schematics. The worst figure over the corners that the row names is shown, with where it fell.
 
-@README_TABLE@
+| Row | Limit | Worst figure | Where | State |
+|---|---|---|---|---|
+| function at typical: each output, 0.5 V to supply | 7 to 13 uA | 9.86 uA (9.86 to 9.89) | tt | met |
+| output current, every corner and temperature | 7 to 13 uA | 11.50 uA (8.66 to 11.50) | ff_hot, 27 C, 1.98 V | met |
+| drift from the 27 C value, -40 to 105 C | at most 2% (stretch 1%) | 0.86% | tt | met, stretch met |
+| matching, sigma of each output less the mean of eight | at most 1% | 0.51% (0.29 to 0.51) | tt, 30 samples | met |
+| supply sensitivity, DC to 100 kHz | at most -30 dB | -32.5 dB | tt | met |
+| supply sensitivity, to 100 MHz | at most -10 dB | -10.6 dB | ff_hot | met |
+| wake-up after power-down | at most 10 us | 5.99 us | ff_hot | met |
+| supply current | at most 80 uA | 55.7 uA | tt | met |
+| power-down current | at most 0.5 uA | 1.09 nA | ff_hot | met |
+| output after a slow supply ramp | 7 to 13 uA | 11.39 uA (8.69 to 11.39) | ff_hot | met |
+| loop phase margin (double injection) | at least 45 degrees | 51.2 degrees | ff_hot | met |
+| output noise at 10 kHz (stretch) | at most 5 pA/rtHz | 32.1 pA/rtHz | ff_hot | unmet, listed |
+| model against transistors | at most 0.5% | not built | | listed |
+| amplifier tail margin (project) | at least 0.1 V | 0.33 V | ss_cold | met |
+| amplifier offset against supply (project) | at most 0.86 mV/V | 0.0089 mV/V | ss_cold | met |
+| output current, 30 mismatch samples (project) | 7 to 13 uA | 12.41 uA (7.93 to 12.41) | ff_hot sample 29 | met in all 60 runs |
+| wake-up, 30 mismatch samples (project) | at most 10 us | 4.18 us | ss_cold sample 2 | met |
+| DC solutions of the closed loop, VG swept down and up, 30 samples (project) | exactly 1 | 1 in every sample | tt, ss_cold, ff_hot | met |
+| recovery from 20 and 50 ns power-down pulses (project) | at most 10 us | 7.31 us | ff_hot | met |
+| largest voltage across a gate oxide, power-down entry and exit (project) | at most 1.98 V | 2.09 V | ff_hot | unmet, listed |
+| testbench load pin voltage (project) | at least 0.5 V | 0.79 V | ss_cold | met |
+| drawn core alone: current from IREF into a reference diode (okabias_core) | 7 to 13 uA | 11.37 uA (8.69 to 11.37) | ff_hot | in range, listed until the start-up is drawn |
 
-The sign-off's last line for this run is SIGNOFF @VERDICT@. Every failing item stands on the pending list, signoff/pending, which CI prints, with the items not built yet (the model and its block benches).
+The sign-off's last line for this run is SIGNOFF OPEN for both configurations. Every failing item stands on the pending list, signoff/pending, which CI prints: the gate-oxide row (unmet after three recorded attempts), the noise stretch row, the core-current row of the drawn core (in range, but judged with the start-up's schematic), the spread of the 200-sample run outside CI, and the items not built yet (the model and its block benches).
 
 The drawn core has its own configuration, signoff/okabias_core.toml: no DRC error in either deck, an LVS match and the planted layout fault caught, with its core-current row open until the start-up block is drawn.
 
-`make mismatch200` (200 mismatch samples of the dc and equilibria testbenches at ss_cold and ff_hot) and `make crossings` (each block's shortest testbench at the crossings of the specification's ranges) are not part of CI. Their results are in the datasheet, section 7. @M200SUMMARY@
+`make mismatch200` (200 mismatch samples of the dc and equilibria testbenches at ss_cold and ff_hot) and `make crossings` (each block's shortest testbench at the crossings of the specification's ranges) are not part of CI. Their results are in the datasheet, section 7. In the 200-sample run the closed loop has exactly one DC solution each way in all 400 samples. The dc testbench gives 7.38 to 10.32 uA at ss_cold in 197 runs and 9.93 to 12.41 uA at ff_hot in 199, with two kinds of failure: ff_hot sample 48 reaches 13.44 uA, over the 13 uA limit, and three runs at ss_cold stopped at the operating-point check after ngspice's transient fallback, while their settled transients lie from 8.1 to 9.2 uA. Both stand on the pending list. All six crossings meet their rows; the wake-up at ss, 105 C and 1.98 V (9.58 us) has the least margin.
 
 ## 3. Tools
 
@@ -57,7 +80,7 @@ The tests set up the same environment, run the measurement tests, run `signoff r
 
     make test
 
-Both build the drawn core first (`make layout`, into build/layout), and both stop with an error message when ngspice, Magic, the kit under `PDK_ROOT` or `signoff` is missing. The whole of CI (`.ci/run`, which calls `make test`) took @CITIME@ minutes on 8 cores in a clean clone.
+Both build the drawn core first (`make layout`, into build/layout), and both stop with an error message when ngspice, Magic, the kit under `PDK_ROOT` or `signoff` is missing. The whole of CI (`.ci/run`, which calls `make test`) took 34.8 minutes in a clean clone on 8 cores that it shared with a 4-process mismatch run; its own processes used 146 CPU-minutes, so it needs about 20 to 25 minutes on 8 free cores and about 75 minutes on 2.
 
 ## 5. Layout of the repository
 
