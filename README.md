@@ -80,7 +80,7 @@ The tests set up the same environment, run the measurement tests, run `signoff r
 
     make test
 
-Both build the drawn core first (`make layout`, into build/layout), and both stop with an error message when ngspice, Magic, the kit under `PDK_ROOT` or `signoff` is missing. The whole of CI (`.ci/run`, which calls `make test`) took 34.8 minutes in a clean clone on 8 cores that it shared with a 4-process mismatch run; its own processes used 146 CPU-minutes, so it needs about 20 to 25 minutes on 8 free cores and about 75 minutes on 2.
+Both build the drawn core first (`make layout`, into build/layout), and both stop with an error message when ngspice, Magic, the kit under `PDK_ROOT` or `signoff` is missing. The whole of CI (`.ci/run`, which calls `make test`) took 23.1 minutes in a clean clone on 8 free cores (commit cc42c04, 128 CPU-minutes), so it needs a little over an hour on 2 cores. That run printed the same figures as the run that section 2 names.
 
 ## 5. Layout of the repository
 
