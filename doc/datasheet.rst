@@ -134,8 +134,8 @@ MIM capacitors to VSS, with no series resistor, for a corner near 0.8 MHz.
 =============================
 
 The table below gives the figures of the sign-off run of 2026-12-25
-(``signoff run signoff/okabias.toml``, in the CI run of a clean clone at
-commit 269cafa). Every figure comes from transistor-level simulation with
+(``signoff run signoff/okabias.toml``, in the CI runs of clean clones at
+commits 269cafa and cc42c04, which printed the same figures). Every figure comes from transistor-level simulation with
 the extracted core (okabias_core, capacitance only) and the start-up block,
 the sinks and the PD driver from their schematics. Typical is tt, 1.8 V,
 27 C; the corners are ss_cold (ss, 1.62 V, -40 C, high resistance and

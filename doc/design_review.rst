@@ -320,7 +320,8 @@ from the runs named in section 7.
 =======
 
 Unless a row names another run, a state above comes from the sign-off run
-of 2026-12-25 in the CI run of a clean clone at commit 269cafa
+of 2026-12-25 in the CI runs of clean clones at commits 269cafa and cc42c04
+(the same figures)
 (``signoff run signoff/okabias.toml`` and ``signoff run
 signoff/okabias_core.toml``), with the extracted core and the start-up
 block, the sinks and the PD driver from their schematics. The 200-sample

@@ -413,6 +413,28 @@ start_no_default_kick runs it again at every corner. With steps of at most
 100 ns the run takes about 4.5 minutes at ss_cold and prints the same
 figures to five digits.
 
+5.10 Amp testbench could not read the drawn core
+------------------------------------------------
+
+With the extracted core in the macro testbenches, the amp testbench stopped
+with "no such device" because it read the tail device's saturation voltage
+as @m.xb.xp.xdut.xcore.xamp.xmt..., and extraction renumbers devices. The
+amplifier's inner nets also take the extracted core's flattened names
+(xamp_cs, xamp_biasf). The testbench now sets a replica of XMT to the tail's
+gate and drain voltages and reads the replica's saturation voltage, and it
+names the flattened nets, so it runs on the drawn core only.
+
+5.11 Planted Miller fault left a floating net
+---------------------------------------------
+
+The first layout hunk of the planted fault miller_missing removed only the
+strap from the capacitor's top plates to CZ. The floating top plates made
+the operating point singular, the loop testbench's post stopped on a loop
+phase of 180 degrees at 1 Hz, and the stability row read "not measured"
+rather than failing. The hunk now deletes the capacitor array with its
+straps, and the row fails at every corner with margins of -88 to -102
+degrees.
+
 6. Layout
 =========
 

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from measure import netlist
+from measure import figures, netlist
 from measure.table import MeasureError, print_figure, read_table, run_dir, vector
 
 MACRO = "xb.xp.xdut."
@@ -22,12 +22,10 @@ OUTPUTS = range(8)
 
 def edges(time, pd, supply):
     """Times at which the PD pin rises and then falls through half the supply."""
-    above = pd >= supply / 2
-    rises = np.flatnonzero(~above[:-1] & above[1:])
-    falls = np.flatnonzero(above[:-1] & ~above[1:])
-    if rises.size != 1 or falls.size != 1 or falls[0] < rises[0]:
+    rises, falls = figures.pulse_edges(time, pd, supply / 2)
+    if rises.size != 1 or falls.size != 1:
         raise MeasureError("PD does not rise once and then fall once")
-    return time[rises[0] + 1], time[falls[0] + 1]
+    return rises[0], falls[0]
 
 
 def off_rail(levels, supply, margin=RAIL_MARGIN_V):

@@ -100,23 +100,23 @@ XMPDC  ICAS   PDH   VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
 XMPDR  NREF   PDH   VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42                  $ power-down clamp
 XMPDB  NBIAS  PDH   VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                  $ power-down clamp, minimum size
 XMPDO0 NOUT0  PDH   VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                  $ power-down clamp, minimum size
 XMPDO1 NOUT1  PDH   VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                  $ power-down clamp, minimum size
 XMPDO2 NOUT2  PDH   VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                  $ power-down clamp, minimum size
 XMPDO3 NOUT3  PDH   VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                  $ power-down clamp, minimum size
 XMPDO4 NOUT4  PDH   VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                  $ power-down clamp, minimum size
 XMPDO5 NOUT5  PDH   VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                  $ power-down clamp, minimum size
 XMPDO6 NOUT6  PDH   VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                  $ power-down clamp, minimum size
 XMPDO7 NOUT7  PDH   VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                  $ power-down clamp, minimum size
 
 * -----------------------------------------------------------------------------
 * Wire-load estimates

@@ -25,7 +25,7 @@ The macro contains four leaf blocks, each a hand-written SPICE subcircuit in spi
 
 ## 2. Results
 
-Every figure below comes from the sign-off run of 2026-12-25 (`signoff run signoff/okabias.toml`, in the CI run of a clean clone at commit 269cafa), with the extracted core and the start-up block, the sinks and the PD driver from their schematics. The worst figure over the corners that the row names is shown, with where it fell.
+Every figure below comes from the sign-off run of 2026-12-25 (`signoff run signoff/okabias.toml`, in the CI runs of clean clones at commits 269cafa and cc42c04, which printed the same figures). Each figure comes from transistor-level simulation with the extracted layout of the core (capacitance only) and the schematics of the start-up block, the sinks and the PD driver; none comes from the model, which is not built. The worst figure over the corners that the row names is shown, with where it fell.
 
 | Row | Limit | Worst figure | Where | State |
 |---|---|---|---|---|
