@@ -175,7 +175,7 @@ XAMP  VDD  VSS  PDH  PDL  TAPB  TAPA  VGA  VG  okabias_amp
 * pnp conduction the PMOS sources' mismatch sets the taps' difference in
 * proportion to the current, so the shift is a fixed share of it too.
 XMPJ  JN    VG    VDD   VDD  sky130_fd_pr__pfet_01v8 W=7.5 L=2 nf=1
-+ ad=2.175 as=2.175 pd=15.58 ps=15.58                 $ 1/8 of MPA, eight sigma of the copies' mismatch
++ ad=2.175 as=2.175 pd=15.58 ps=15.58                 $ 1/8 of MPA, a TAPA shift of about six sigma of the copies' mismatch
 XMNJ  JN    KICK  TAPA  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42                 $ switch, long for low leakage into TAPA
 XMCJ  JN    PDL   VDD   VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
