@@ -138,7 +138,8 @@ XSN7   ZN   PDH   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58                      $ power-down clamp
 
 * Nodes between devices that are all off in power-down are tied to VDD, so
-* that edges on PDL and BIAS cannot leave them above VDD or below VSS.
+* that they rest at a rail.  At release BF1 and BF2 still rise past VDD
+* until VG falls, because nothing else holds them.
 XSP4   VBK  PDL   VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42                 $ power-down clamp, small so that little charge is left at release
 XSP5   SP6  PDL   VDD  VDD  sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1
