@@ -6,10 +6,11 @@ VENV     := build/venv
 BOOT_PYTHON ?= python3
 PYTHON   := $(VENV)/bin/python3
 CONFIG   := signoff/okabias.toml
-BENCHES  := dc tempco psrr wakeup idd pd startup loop noise amp equilibria pulse pin
+BENCHES  := dc tempco psrr wakeup idd pd startup loop noise amp equilibria pulse pin model
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all typical test pytest tools setup blocks lock plots clean crossings mismatch200
+.PHONY: all typical test pytest tools setup blocks lock plots clean crossings mismatch200 \
+        model-crossings model-trim
 
 all: typical
 
@@ -80,6 +81,17 @@ crossings: setup layout
 mismatch200: setup layout
 	signoff sim $(CONFIG) dc equilibria --corner ss_cold,ff_hot --samples 200 --out build/mismatch200
 	@cat build/mismatch200/spec/table.md
+
+# The model at every crossing (block benches, the macro's sweep and the model
+# at 1 C steps), and the output and drift against an R1 trim code at tt
+model-crossings: setup layout
+	signoff sim signoff/crossings/okabias_crossings.toml model --corner tt,$(CROSSINGS) \
+	  --samples 0 --out build/model_crossings
+	$(PYTHON) -m model.records crossings build/model_crossings/spec/model
+
+model-trim: setup layout
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model_trim
+	$(PYTHON) -m model.records trim build/model_trim/spec/model/tt
 
 # curves from the runs, and the picture of the drawn core (KLayout's Python)
 plots: setup layout
