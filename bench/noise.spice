@@ -38,6 +38,13 @@ set wr_vecnames
 noise v(n0) vdd dec 1 10k 10k 1
 wrdata noise_devices.txt all
 
+* spectrum of output 0 for the datasheet
+* The analysis leaves its integrated plot current; the spectrum is the one before.
+noise v(n0) vdd dec 10 10 100meg
+setplot previous
+wrdata noise_spectrum.txt onoise_spectrum
+setplot const
+
 foreach k 1 2 3 4 5 6 7
   noise v(n$k) vdd dec 1 10k 10k
   let density = onoise_spectrum * 1e12

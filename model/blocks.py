@@ -154,8 +154,12 @@ def core_parts(text):
     sources = {drain: [] for drain in SOURCE_DRAINS}
     for device in devices:
         if _kind(device, "pfet") and len(device.nodes) == 4:
-            drain, gate, source, _ = device.nodes
-            if gate == "vg" and source == "vdd" and drain in sources:
+            # extraction writes a finger's drain and source in either order
+            first, gate, second, _ = device.nodes
+            if gate != "vg" or "vdd" not in (first, second):
+                continue
+            drain = second if first == "vdd" else first
+            if drain in sources:
                 sources[drain].append(device)
     for drain, group in sources.items():
         if not group:

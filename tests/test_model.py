@@ -257,6 +257,13 @@ def test_core_parts_of_the_schematic():
     assert line.startswith("Xm_xamp_xmf1 bias vdd m_xamp_bf1 vss ")
 
 
+def test_sources_found_with_drain_and_source_swapped():
+    text = schematic_core().replace("XMPA  VA    VG  VDD  VDD", "XMPA  VDD   VG  VA   VDD")
+    assert "XMPA  VDD   VG  VA   VDD" in text
+    core = parts.core_parts(text)
+    assert [d.name for d in core.sources["va"]] == ["xmpa"]
+
+
 def test_core_without_r1_fails():
     text = "\n".join(line for line in schematic_core().splitlines()
                      if not line.startswith("XR1_"))
