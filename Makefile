@@ -93,9 +93,11 @@ model-trim: setup layout
 	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model_trim
 	$(PYTHON) -m model.records trim build/model_trim/spec/model/tt
 
-# curves from the runs, and the picture of the drawn core (KLayout's Python)
+# curves and tables from the sign-off run in build/signoff/okabias
+LABEL ?= extracted core, signoff run in build/signoff/okabias
 plots: setup layout
-	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/plots.py --label "$(LABEL)"
+	$(PYTHON) doc/tables.py --label "$(LABEL)"
 	$${PYTHON_EXE:-python3} layout/plot_layout.py
 
 clean:

@@ -19,7 +19,11 @@ the least departure from the 27 C value. A two-stage Miller amplifier with a
 pfet_01v8_lvt input pair on taps of R2 holds the two core nodes equal. PMOS
 copies of the branch current feed eight NMOS wide-swing cascode sinks.
 The core and its amplifier are drawn (section 6); the start-up block and the
-sinks are not drawn yet and are simulated from their schematics.
+sinks are not drawn yet and are simulated from their schematics. A Python
+model predicts the output current against temperature, its spread and its
+noise from block testbenches of the core (section 7). The macro holds no
+logic: PD is buffered by transistors inside the start-up block, so there is
+no logic testbench and no OpenROAD flow.
 
 2. Pins
 =======
@@ -72,8 +76,17 @@ of the PMOS sources follow the supply. The amplifier's tail and bias copies
 take their gate from VG through a low-pass filter, so the amplifier is biased
 by the core itself.
 
-3.2 Start-up and power-down
----------------------------
+3.2 Sinks
+---------
+
+IREF enters a diode-connected wide-swing cascode stack whose gate node is
+VGN, and ICAS biases the cascode gate VCAS through a diode over a triode
+device. Each output is a 60 um2 mirror device under a small cascode whose
+single drain finger keeps the pin under 2.5 fF. VGN and VCAS are decoupled by
+MIM capacitors to VSS, with no series resistor, for a corner near 0.8 MHz.
+
+3.3 Power-down
+--------------
 
 PD is buffered into PDH and PDL inside the start-up block. On entry PDL
 falls in about 3 ns and PDH rises in 22 to 44 ns. Release is slow on
@@ -112,6 +125,20 @@ sets the wake-up: on release the clamps let go within about 60 ns, and the
 wake-up time is set by the core's start and the sink bias's MIM capacitors
 (section 4).
 
+3.4 Wake-up
+-----------
+
+On release the clamps let go within about 60 ns, the start-up block's kick
+brings the core up, and the sink bias nodes VGN and VCAS charge their MIM
+capacitors. Each output is within 1% of its final value 3.96 us (ss_cold)
+to 5.99 us (ff_hot) after PD falls, and within 1% of its value before a
+20 ns or 50 ns power-down pulse 2.77 to 7.31 us after the pulse (section 4).
+A power-down pulse of any length is therefore safe: the macro either keeps
+its state or starts from power-down.
+
+3.5 Start-up
+------------
+
 Outside power-down a weak pull-up, which needs no core current, holds KICK
 high. KICK turns on a pull-down of VG, and through XMNJ it injects one eighth
 of the branch current into TAPA, so that the amplifier sees TAPA above TAPB
@@ -121,147 +148,63 @@ KICK low once the unit pnp QA carries more than a replica pnp fed with about
 as QA takes up current, and the comparison acts at DC, so the core cannot
 rest in its zero-current state. The comparator has no hysteresis.
 
-3.3 Sinks
----------
-
-IREF enters a diode-connected wide-swing cascode stack whose gate node is
-VGN, and ICAS biases the cascode gate VCAS through a diode over a triode
-device. Each output is a 60 um2 mirror device under a small cascode whose
-single drain finger keeps the pin under 2.5 fF. VGN and VCAS are decoupled by
-MIM capacitors to VSS, with no series resistor, for a corner near 0.8 MHz.
-
 4. Electrical characteristics
 =============================
 
-The table below gives the figures of the sign-off run of 2026-12-25
-(``signoff run signoff/okabias.toml``, in the CI runs of clean clones at
-commits 269cafa and cc42c04, which printed the same figures). Every figure comes from transistor-level simulation with
-the extracted core (okabias_core, capacitance only) and the start-up block,
-the sinks and the PD driver from their schematics. Typical is tt, 1.8 V,
-27 C; the corners are ss_cold (ss, 1.62 V, -40 C, high resistance and
-capacitance) and ff_hot (ff, 1.98 V, 105 C, low resistance and capacitance).
-Every simulation puts 1 TOhm from each node to ground for Newton's method,
-which adds 2 pA a node. No figure comes from the model, which is not built.
+Every figure of this section comes from the sign-off run at commit 8b50181
+(``signoff run signoff/okabias.toml`` on 2026-12-26), simulated with the
+extracted core (okabias_core, capacitance only) and the start-up block, the
+sinks and the PD driver from their schematics. Typical is tt, 1.8 V, 27 C;
+the corners are ss_cold (ss, 1.62 V, -40 C, high resistance and capacitance)
+and ff_hot (ff, 1.98 V, 105 C, low resistance and capacitance). Each row is
+judged at the corners in its column heads; the row iout also spans -40, 27
+and 105 C and 1.62 and 1.98 V at each corner, and the rows with samples use
+fixed seeds. Every simulation puts 1 TOhm from each node to ground for
+Newton's method, which adds 2 pA a node. The model row compares the model
+with the transistors (section 7); every other figure is from the
+transistors alone.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 26 26 12 20 16
+.. include:: characteristics.rst
 
-   * - Parameter
-     - Conditions
-     - Typical
-     - Over the corners
-     - Limit
-   * - Output current
-     - each output, pin from 0.5 V to VDD
-     - 9.86 to 9.89 uA
-     - 8.66 to 11.50 uA (every corner at -40, 27 and 105 C, 1.62 and 1.98 V)
-     - 7 to 13 uA
-   * - Output current with mismatch
-     - 30 samples each at ss_cold and ff_hot
-     -
-     - 7.93 to 9.59 uA (ss_cold), 10.49 to 12.41 uA (ff_hot), all 60 runs
-     - 7 to 13 uA
-   * - DC solutions of the closed loop
-     - VG swept down and up, 30 samples at each corner
-     - 1
-     - 1 each way in all 90 samples
-     - exactly 1
-   * - Temperature drift
-     - largest departure from the 27 C value, -40 to 105 C
-     - 0.86%
-     -
-     - 2% (1% stretch)
-   * - Matching
-     - sigma of each output less the mean of eight, 30 samples
-     - 0.29 to 0.51%
-     -
-     - 1%
-   * - Supply sensitivity, DC to 100 kHz
-     - (dI/I)/(dV/V), each output
-     - -32.5 dB
-     - -33.8 to -32.5 dB
-     - -30 dB
-   * - Supply sensitivity, to 100 MHz
-     - (dI/I)/(dV/V), each output
-     - -11.2 dB
-     - -11.2 to -10.6 dB
-     - -10 dB
-   * - Wake-up
-     - PD released until each output stays within 1%
-     - 5.06 us
-     - 3.96 to 5.99 us; 3.79 to 4.18 us in 30 samples at ss_cold
-     - 10 us
-   * - Recovery from a short power-down pulse
-     - 20 ns and 50 ns pulses at the operating point, each output back within 1%
-     - 4.26 us
-     - 2.77 to 7.31 us
-     - 10 us (project row)
-   * - Supply current
-     - outputs' own current excluded
-     - 55.7 uA
-     -
-     - 80 uA
-   * - Power-down current
-     - from a transient
-     - 0.73 nA
-     - 0.64 to 1.09 nA (1.09 nA at ff_hot)
-     - 0.5 uA
-   * - Largest voltage across a gate oxide
-     - power-down entry, dwell and exit
-     - 1.92 V
-     - 1.74 to 2.09 V (2.09 V at ff_hot, unmet)
-     - 1.98 V (project row)
-   * - Current after a slow supply ramp
-     - each output
-     - 9.88 uA
-     - 8.69 to 11.39 uA
-     - 7 to 13 uA
-   * - Loop phase margin
-     - double injection between VGA and VG
-     - 52.0 degrees
-     - 51.2 to 52.1 degrees, crossover 1.20 to 1.68 MHz
-     - 45 degrees
-   * - Output noise
-     - at 10 kHz, from .noise
-     - 25.9 pA/rtHz
-     - 20.7 to 32.1 pA/rtHz
-     - 5 pA/rtHz (stretch, unmet)
-   * - Amplifier tail margin
-     - VSD above VDSsat, ss_cold
-     -
-     - 0.33 V
-     - 0.1 V (project row)
-   * - Amplifier offset against supply
-     - input difference per volt of VDD, 1.62 to 1.98 V
-     -
-     - 0.0089 mV/V (ss_cold), 0.0075 mV/V (ff_hot)
-     - 0.86 mV/V (project row)
-   * - Output compliance
-     - pin voltage set by the testbench load at 10 uA
-     - 1.15 V
-     - 0.79 V at ss_cold
-     - 0.5 V (project row)
+The noise row is a stretch goal and is not met. At tt the noise testbench
+with the core's schematic (``signoff sim signoff/okabias.toml noise
+--corner tt --schematic``) names the amplifier's current sources XMN1 and
+XMN2 as the largest contributions, 15.6 pA/rtHz each of 25.9, then the sink
+XMN0 and the reference XMNR at 4.8 each and the 104 R2 segments at 7.2
+together. The model's sum of block contributions agrees (section 7.3).
 
-At tt the noise bench with the core's schematic
-(``signoff sim signoff/okabias.toml noise --corner tt --schematic``) names
-the amplifier's current sources XMN1 and XMN2 as the largest contributions,
-15.6 pA/rtHz each of 25.9, then the sink XMN0 and the reference XMNR at 4.8
-each and the 104 R2 segments at 7.2 together. With the extracted core the
-same total comes out, and the current sources appear as their drawn fingers.
+5. Typical curves
+=================
 
-5. Curves
-=========
+The curves below are drawn by ``doc/plots.py`` from the sign-off run of
+section 4, with the extracted core.
 
-The curves below come from the typical corner (tt, 1.8 V, 27 C) with the
-extracted core, from the run of ``make typical`` followed by ``make plots``
-on 2026-12-25, with the circuit and layout of the sign-off run (commit
-269cafa). The start-up block and the sinks are simulated from their
-schematics.
+Output current against temperature at each corner, the mean of the eight
+outputs from the macro's own sweep (solid) with the model's prediction
+(dashed):
 
 .. image:: plots/tempco.png
+
+Supply sensitivity of the worst output against frequency, with the limits:
+
 .. image:: plots/psrr.png
+
+Wake-up of the eight outputs after PD is released:
+
 .. image:: plots/wakeup.png
+
+Output current noise of IOUT0 against frequency, from .noise:
+
+.. image:: plots/noise.png
+
+Deviation of each output from the mean of eight in the 30 mismatch samples
+at tt, and the output currents of the 30 samples at ss_cold and ff_hot:
+
+.. image:: plots/mismatch.png
+
+Loop gain of the error amplifier around the core, from double injection
+between VGA and VG:
+
 .. image:: plots/loop.png
 
 6. Layout
@@ -280,17 +223,243 @@ them with straight metal runs (``make layout``). It occupies
 - the amplifier's input pair in halves, in the order A B B A.
 
 The drawn core has no DRC error in either rule deck (KLayout's and Magic's)
-and matches its schematic in LVS (``signoff run signoff/okabias_core.toml``,
-same run). Its bench core prints 9.87 uA at tt (8.69 uA at ss_cold, 11.37 uA at ff_hot) uA sourced from IREF into a
-diode-connected nfet_01v8; that row stays open until the start-up block is
-drawn, because signoff judges it with the start-up's schematic.
+and matches its schematic in LVS (``signoff run signoff/okabias_core.toml``
+at commit 8b50181). Its testbench core prints 9.87 uA at tt, 8.69 uA at
+ss_cold and 11.37 uA at ff_hot, sourced from IREF into a diode-connected
+nfet_01v8. That row stays open until the start-up block is drawn, because
+signoff judges it with the start-up's schematic.
 
 .. image:: plots/okabias_core_layout.png
 
-7. Verification
+7. Model
+========
+
+7.1 Equations
+-------------
+
+The model (model/okabias.py) solves the core at each temperature from block
+figures. MPA's current I_A feeds the unit pnp QA and R2A; MPB's copy
+c_B I_A feeds R2B and R1 in series with the array of eight; the amplifier
+holds TAPB at TAPA plus its offset V_OS:
+
+    I_A = I_QA + I(R2A)                  VA = VEB1(I_QA, T)
+    VB  = R1 I_R1 + VEB8(I_R1, T)        I_R1 = c_B I_A - I(R2B)
+    k_B VB = k_A VA + V_OS
+    IOUT = s c_R I_A
+
+where k_A and k_B are the shares of R2A and R2B below their taps, c_R is
+MPR's current over MPA's and s the sinks' output over IREF. With no error
+terms this is I = VT ln(8)/R1 + VEB/R2. The model prints the drift it
+predicts, the ratio R2/R1, the ratio that would give the least drift and
+that least drift (the curvature floor of the kit's pnp and resistor), the
+one-sigma output spread from the mismatch of each block figure carried by
+the core's own sensitivities, and the output noise at 10 kHz summed from
+the blocks' contributions (the amplifier's input noise, each PMOS source's
+drain noise, the sinks' own noise, 4kTR of R1 and of each half of R2, and
+2qI of the pnps).
+
+7.2 Block testbenches
+---------------------
+
+One command testbench, model (``python3 -m model.bench``), runs at each
+corner. It finds the core's parts in the netlist that signoff hands it (the
+extracted core, or the schematic with ``--schematic``), so a change to the
+core or its layout reaches the model, and simulates them through the
+corner's header:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Testbench
+     - Devices
+     - Figures
+   * - pnp and resistors
+     - QA and the array of eight at 2.5, 5 and 10 uA; R1, R2A and R2B with their taps; one segment and one twice as long
+     - VEB1 and VEB8 against current and temperature; R(T) of each string fitted with tc1 and tc2; tap shares; body and heads of a segment
+   * - sinks
+     - okabias_sinks with IREF and ICAS fed at the model's current, outputs on the testbench loads
+     - s(T) for each output, V(IREF) and V(ICAS), output noise with a quiet reference
+   * - PMOS sources
+     - every finger of MPA, MPB, MPR and MPC, VG set by a servo for MPA's current with its drain at VA, the other drains at VB, V(IREF) and V(ICAS)
+     - c_B(T), c_R(T), VG(T), each source's drain noise
+   * - amplifier
+     - the amplifier's devices from the core, biased from VG, input at TAPB's voltage, a servo on TAPA that holds the output at VG
+     - V_OS(T), input noise
+   * - mismatch
+     - 30 instances of each block above at the corner's temperature, with the kit's mismatch switched on in these decks alone
+     - sigma of V_OS, delta VEB, R1, R2A, R2B, k_A, k_B, c_B, c_R and s
+   * - macro
+     - the whole macro on its testbench loads, swept from -40 to 105 C in 1 C steps, checked at the corner's temperature against a settled power-up transient
+     - mean of the eight outputs
+
+Every simulation of the testbench is a plain ngspice deck written into its
+run folder, and an ngspice error, a servo that does not settle or a
+sweep that disagrees with the transient stops it with a non-zero exit.
+
+7.3 Agreement with the transistors
+----------------------------------
+
+The model testbench ran at each corner in the sign-off run of section 4. The
+table below compares the model with the transistors: the gap in output
+current over the sweep (the specification's model row, at most 0.5%), the
+drift from the 27 C value, the one-sigma output spread from the block
+benches' mismatch against the pooled spread of the eight outputs over the
+30 samples of the dc testbench, and the noise at 10 kHz against the noise
+testbench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - largest gap, model against transistors, -40 to 105 C
+     - 0.0038%
+     - 0.0036%
+     - 0.0061%
+   * - drift, model (transistors)
+     - 0.853% (0.858%)
+     - 0.886% (0.890%)
+     - 0.811% (0.815%)
+   * - R2/R1; ratio of least drift; that least drift
+     - 13.00; 13.08; 0.78%
+     - 13.00; 13.12; 0.79%
+     - 13.00; 13.04; 0.77%
+   * - output at the corner's temperature, model
+     - 9.88 uA
+     - 8.69 uA
+     - 11.39 uA
+   * - one-sigma output spread, model (transistors, 30 samples)
+     - 4.97%
+     - 5.21% (4.42%)
+     - 4.79% (4.46%)
+   * - noise at 10 kHz, model (noise testbench)
+     - 25.7 pA/rtHz (25.9)
+     - 20.5 pA/rtHz (20.7)
+     - 32.0 pA/rtHz (32.1)
+
+The model follows the transistors to better than a hundredth of a percent,
+because each block figure is taken at the core's own node voltages and at
+the sweep's own temperatures. Its drift differs from the transistors' by
+less than 0.01 points. The spread is 8 to 18% above the transistors' pooled
+spread, about the uncertainty of a sigma taken from 30 samples (13%), and
+the noise is within 1%.
+
+The block figures explain the design. The resistor body has tc1 = 507 ppm/K
+and tc2 = 1.22 ppm/K^2 about 27 C, and the heads, with no coefficient, are
+10% of a segment. The 1:8 pair gives 54.6 mV at 27 C, 1.6% above VT ln(8).
+With R2/R1 = 13 the drift is within 0.07 points of the least that any ratio
+gives (0.77 to 0.79%), which is the curvature of the kit's pnp and resistor,
+so a lower drift needs a second-order correction rather than a trim of the
+ratio. The amplifier's systematic offset is 16 to 22 uV at the taps.
+
+The spread comes mostly from the amplifier. The table below gives each
+term's share of the one-sigma output spread at tt, with the block's own
+sigma over its 30 instances.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Term
+     - Sigma of the block figure
+     - Share of the output spread
+   * - amplifier offset at the taps
+     - 2.03 mV
+     - 4.29%
+   * - MPB over MPA
+     - 1.18%
+     - 1.81%
+   * - MPR over MPA
+     - 1.27%
+     - 1.27%
+   * - tap shares of R2B and R2A
+     - 0.095% and 0.088%
+     - 0.72% and 0.67%
+   * - sink output over IREF
+     - 0.64%
+     - 0.64%
+   * - R1, R2A, R2B and delta VEB
+     - 0.30%, 0.08%, 0.08%, 69 uV
+     - 0.16%, 0.02%, 0.07%, 0.07%
+
+The amplifier's offset sigma is about three times the 0.7 mV that the plan
+budgeted for its input pair alone, and the PMOS copies mismatch by 1.2 to
+1.3% against a budget of 0.7%, because the sources run in weak inversion.
+Together they set the spread at the extremes, which the 200-sample run of
+section 8.2 shows at the 13 uA limit.
+
+The noise at 10 kHz at tt is 23.2 pA/rtHz from the amplifier, 6.9 from the
+sinks, 5.1 from each R2, 3.6 from MPB, 2.3 from MPR, 1.3 from MPA and R1
+each, and 0.9 from the pnps.
+
+7.4 Long records
+----------------
+
+Two records run on the model outside CI. ``make model-crossings`` runs the
+model testbench at tt and at the six crossings of section 8.3 and writes
+the model at 1 C steps for each (build/model_crossings, with a summary in
+crossings.md). ``make model-trim`` prints the output at 27 C and the drift
+against an R1 trim code of 1% steps at tt, for a production trim that is
+not built.
+
+The table below gives the model crossings record (``make model-crossings``
+on 2026-12-26 at commit 8b50181, extracted core). The model meets the
+specification's model row at every crossing, and the drift stays within
+0.82 to 0.90% at all seven.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 25 20
+
+   * - Corner
+     - Model against transistors
+     - Drift, model (transistors)
+     - Model at 27 C
+   * - tt
+     - 0.004%
+     - 0.853% (0.858%)
+     - 9.88 uA
+   * - ss, -40 C, 1.62 V, res and cap low
+     - 0.009%
+     - 0.819% (0.824%)
+     - 11.66 uA
+   * - ff, 105 C, 1.62 V, res and cap high
+     - 0.006%
+     - 0.893% (0.895%)
+     - 8.63 uA
+   * - sf, 27 C, 1.8 V
+     - 0.004%
+     - 0.836% (0.841%)
+     - 9.87 uA
+   * - fs, 27 C, 1.8 V
+     - 0.004%
+     - 0.862% (0.867%)
+     - 9.89 uA
+   * - ff, -40 C, 1.98 V
+     - 0.006%
+     - 0.855% (0.860%)
+     - 9.81 uA
+   * - ss, 105 C, 1.98 V
+     - 0.005%
+     - 0.840% (0.845%)
+     - 9.96 uA
+
+The trim record (``make model-trim`` on 2026-12-26 at commit 8b50181, model
+at tt) shows that R1 alone is a poor trim: codes from -8 to +8 (R1 scaled
+by 0.92 to 1.08) move the output only from 10.33 to 9.50 uA, because R1
+sets the PTAT half alone, and each step away from code -1 costs about 0.11
+points of drift (1.57% at code -8, 1.74% at code +8). A production trim
+should scale R1 and R2 together, or the sinks' ratio, so that the balance
+of the two terms is kept.
+
+8. Verification
 ===============
 
-7.1 Corners and mismatch
+8.1 Corners and mismatch
 ------------------------
 
 Every row of section 4 is judged by ``signoff run`` at tt, ss_cold and
@@ -300,7 +469,7 @@ samples at tt for matching, 30 at ss_cold and ff_hot for the output current,
 30 at ss_cold for the wake-up, and 30 at each of the three corners for the
 count of DC solutions of the closed loop (equilibria testbench).
 
-7.2 Mismatch with 200 samples
+8.2 Mismatch with 200 samples
 -----------------------------
 
 ``make mismatch200`` runs the dc and equilibria testbenches with 200 samples
@@ -335,7 +504,7 @@ to 9.2 uA (Okabias failures, section 5.8). The output above 13 uA at ff_hot
 is about three sigma of the offset and copy mismatch above the nominal
 11.4 uA, and stays listed (Okabias failures, section 3.11).
 
-7.3 Crossings
+8.3 Crossings
 -------------
 
 ``make crossings`` runs each block's shortest testbench once at the crossings
@@ -409,7 +578,7 @@ The wake-up at ss, 105 C and 1.98 V, 9.58 us against 10 us, has the least
 margin of any figure here. The slow, hot corner with high supply is not one
 of the locked corners, so it is named here for the integrator.
 
-7.4 Planted faults
+8.4 Planted faults
 ------------------
 
 Each planted fault is a patch in tests/faults applied to a copy of the
@@ -434,19 +603,23 @@ project by ``signoff run``, and each must fail the check it names.
      - the weak pull-up that arms the kick without core current left out
      - startup
      - caught: startup fails, 26 of its 30 values outside 7 to 13 uA
+   * - r2_miscounted_model
+     - the same slip as r2_miscounted, judged by the model
+     - model_drift
+     - caught: model_drift fails at tt, 3.15% predicted with R2/R1 at 10.5 (the transistors give 3.16%)
    * - pnp_unstrapped
      - one of the eight QB units drawn without its emitter strap
      - LVS of okabias_core
      - caught: LVS of okabias_core fails
 
-7.5 Design review
+8.5 Design review
 -----------------
 
 The faults found by reviews and by the design's own runs, with their tests
 and states, are listed in the Okabias design review. The failures met during
 design, with their causes and fixes, are in Okabias failures.
 
-8. Open items
+9. Open items
 =============
 
 The items below are not met or not built yet. Each stands in the project's
@@ -459,8 +632,11 @@ pending list with its reason.
 - Output noise at 10 kHz is 20.7 to 32.1 pA/rtHz against the stretch goal of
   5 pA/rtHz. The amplifier's current sources dominate, so its redesign comes
   after the specification is built.
-- The Python model of errors and noise, its block benches and its agreement
-  with the transistors are not built.
+- In the 200-sample run outside CI, one output at ff_hot reaches 13.44 uA
+  against 13 uA, and three runs at ss_cold stopped at the operating-point
+  check. The model puts most of the spread on the amplifier's offset
+  (section 7.3), so a lower offset sigma is the fix to try; none is tried
+  yet.
 - The core-current row of the drawn core stays open until the start-up block
   is drawn, because signoff judges it with the start-up's schematic. Its
   figures are inside the limits.

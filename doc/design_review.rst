@@ -75,8 +75,8 @@ The first review reported these faults.
      - The drift budget left out the kit's own curvature: tc2 of res_high_po and the pnp's curvature give about 0.9% of sag, and the small pnp unit fails drift outright.
      - medium
      - pnp_05v5_W3p40L3p40, one unit segment for R1 and R2, R2/R1 chosen for the least drift, a 0.9% curvature budget.
-     - tempco at tt; the model's block benches and its sag test
-     - Drift met at tt (0.86%). The model, its block benches and its sag test are not built yet (listed).
+     - tempco at tt; the model's block benches and its sag test (model testbench, least drift over the ratio R2/R1; a test on a synthetic bowed core)
+     - Met: drift 0.86% at tt. The model's block benches give body tc1 = 507 ppm/K and tc2 = 1.22 ppm/K^2 with heads 10% of a segment, and a least drift of 0.77 to 0.79% at R2/R1 = 13.04 to 13.12 over the three corners, so R2/R1 = 13 sits within 0.07 points of the curvature floor.
    * - 8
      - A filter resistor on the sink bias adds gm times its own noise, and the amplifier needs about 12 uA for 15 nV/rtHz.
      - medium
@@ -88,13 +88,13 @@ The first review reported these faults.
      - medium
      - Offset sigma 0.7 mV (240 um2 lvt pair), PMOS copy sigma 0.7% (120 um2).
      - iout_mismatch (dc with 30 samples at ss_cold and ff_hot)
-     - Met: all 60 samples lie within 7 to 13 uA (7.93 to 9.59 uA at ss_cold, 10.49 to 12.41 uA at ff_hot).
+     - Met: all 60 samples lie within 7 to 13 uA (7.93 to 9.59 uA at ss_cold, 10.49 to 12.41 uA at ff_hot). The budget did not hold: the model's mismatch benches give an offset sigma of 1.9 to 2.1 mV at the taps against 0.7 mV budgeted for the input pair alone, and a copy sigma of MPR against MPA of 1.0 to 1.6%, and the 200-sample run has one output over 13 uA at ff_hot (listed).
    * - 10
      - Narrow R2 tap dividers mismatch by about 0.4%, which is 2.7% sigma at the output.
      - medium
      - Tap halves 1.41 um wide in a common-centroid row; R1 set for 9.8 to 10 uA at tt.
-     - iout_mismatch as in 9; match0 to match7 (30 samples at tt); the model's 3-sigma output (not built)
-     - Matching sigma 0.29 to 0.51% of the mean at tt. The model's 3-sigma output is not built yet (listed).
+     - iout_mismatch as in 9; match0 to match7 (30 samples at tt); the model's 3-sigma output
+     - Met: matching sigma 0.29 to 0.51% of the mean at tt. The tap shares mismatch by 0.09% sigma, 0.7% of output each, and the model's 3-sigma output is 14.4 to 15.6%, mostly from the amplifier's offset (Okabias datasheet, section 7.3).
    * - 11
      - The R2 taps put about 6.3 pA/rtHz into the core current at 10 kHz, and an unfiltered sink bias passes it on, so the noise stretch row cannot be met without a filter near 300 Hz.
      - medium
@@ -168,7 +168,7 @@ The design's own runs found this fault after both reviews.
      - high
      - The cause is the PMOS copies' mismatch in weak inversion, not the amplifier's offset alone. While KICK is high, XMNJ injects one eighth of MPA's current into TAPA, so the amplifier lowers VG with its own gain, and the comparator's hysteresis is removed (Okabias failures, sections 3.8 and 4.10).
      - iout_mismatch (30 samples at ss_cold and ff_hot, operating point against settled transient); equilibria with 30 samples at tt, ss_cold and ff_hot (rows one_point_down and one_point_up)
-     - Met: iout_mismatch holds in all 60 runs (7.93 to 12.41 uA), and the equilibria testbench finds exactly one DC solution each way in all 90 samples (30 at each of tt, ss_cold and ff_hot). The 200-sample run is in the Okabias datasheet, section 7.2.
+     - Met: iout_mismatch holds in all 60 runs (7.93 to 12.41 uA), and the equilibria testbench finds exactly one DC solution each way in all 90 samples (30 at each of tt, ss_cold and ff_hot). The 200-sample run is in the Okabias datasheet, section 8.2.
 
 5. Review of the start-up shift
 ===============================
@@ -308,7 +308,7 @@ from the runs named in section 7.
      - low
      - The clamps of L3. The datasheet names the nodes held in power-down.
      - pd (rails), and the run logs of wakeup and startup, which are searched for the fallback
-     - Met: no node floats in power-down (L3), and none of the wakeup and startup runs of the sign-off run needs the transient fallback. The datasheet (section 3.2) lists the nodes held in power-down.
+     - Met: no node floats in power-down (L3), and none of the wakeup and startup runs of the sign-off run needs the transient fallback. The datasheet (section 3.3) lists the nodes held in power-down.
    * - L7
      - Supply sensitivity to 100 MHz is set by the charge that the pin capacitance passes, and nothing stated that capacitance.
      - low
@@ -320,9 +320,9 @@ from the runs named in section 7.
 =======
 
 Unless a row names another run, a state above comes from the sign-off run
-of 2026-12-25 in the CI runs of clean clones at commits 269cafa and cc42c04
-(the same figures)
+at commit 8b50181 on 2026-12-26, whose figures other than the model's are
+those of the CI runs of clean clones at commits 269cafa and cc42c04
 (``signoff run signoff/okabias.toml`` and ``signoff run
 signoff/okabias_core.toml``), with the extracted core and the start-up
 block, the sinks and the PD driver from their schematics. The 200-sample
-runs are those of ``make mismatch200`` (Okabias datasheet, section 7.2).
+runs are those of ``make mismatch200`` (Okabias datasheet, section 8.2).

@@ -465,3 +465,49 @@ shields with VDD metal under them, and matched pairs get equal lengths and
 the same neighbours. Supply rejection is now met with little margin; about
 60 fF from VG, VGA and BIASF to VSS remains inside the device cells and the
 Miller capacitor's edges.
+
+7. Model
+========
+
+Each entry names the model bench's run at tt (``signoff sim
+signoff/okabias.toml model --corner tt``) with the extracted core.
+
+7.1 Extrapolated VEB gave no operating point
+--------------------------------------------
+
+The first solve of the core stopped at -40 C with "node A has no balance".
+VEB was quadratic in ln(I) through the three benched currents (2.5, 5 and
+10 uA), and the solver's lower bracket of 1 pA sat far outside them, where
+the quadratic turned back. VEB is now quadratic between the benched
+currents and straight beyond them, with the slope at the nearer end.
+
+7.2 Polynomials in temperature off by a tenth of a percent
+----------------------------------------------------------
+
+The sink, source and amplifier benches first took the core's current and
+node voltages as fifth-order polynomials in temperature. The polynomial of
+V(ICAS) missed its points by 0.43 mV under the planted fault
+r2_miscounted, which stopped the bench, and the polynomials' ripple left
+the model 0.15% off the transistors at every corner. The benches now take
+each quantity as a piecewise-linear table in temperature on the sweep's own
+1 C grid, exact at every point, and the gap fell to 0.015% at tt and
+ss_cold.
+
+7.3 Source bench's gate servo too weak at ss_cold
+-------------------------------------------------
+
+At ss_cold the servo that sets VG for MPA's current left MPA's drain 12.3 mV
+off VA, because its gain was 40 V/V about a midpoint of VDD/2 while VG sits
+near VDD - 0.8 V. The servo now spans 1.4 V below VDD with about 350 V/V,
+and the bench stops if the drain is more than 3 mV off.
+
+7.4 Half of each PMOS source in the model's benches
+---------------------------------------------------
+
+Extraction writes some fingers of MPA, MPB and MPR with drain and source
+swapped. The first search for the sources kept only fingers with the drain
+written first, so the source bench drove two of the four fingers of each:
+the copy ratios came out close, but the noise and the mismatch sigma were
+those of half a device. Fingers are now taken in either order, with a test
+on a swapped device. The copy sigma of MPR against MPA fell from 1.59 to
+1.27% at tt, and the gap to the transistors from 0.015 to 0.004%.

@@ -38,6 +38,15 @@ def _samples(run, bench, corner):
     return sorted(glob.glob(os.path.join(run, bench, f"{corner}_sample_*")))
 
 
+def _finish(fig, ax, xlabel, ylabel, title, name, which="major"):
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.set_title(title, fontsize=8)
+    ax.legend(fontsize=7)
+    ax.grid(alpha=0.3, which=which)
+    _save(fig, name)
+
+
 def _save(fig, name):
     fig.tight_layout()
     fig.savefig(os.path.join(OUT, name), dpi=90)
@@ -70,12 +79,8 @@ def psrr(run, label):
         ax.semilogx(ac["scale"].real, np.max(curves, axis=0), color=colour, lw=1, label=corner)
     ax.semilogx([1, 1e5], [-30, -30], "k--", lw=1)
     ax.semilogx([1e5, 1e8], [-10, -10], "k--", lw=1)
-    ax.set_xlabel("Frequency (Hz)")
-    ax.set_ylabel("(dI/I)/(dV/V) (dB), worst output")
-    ax.set_title(f"Supply sensitivity, {label}", fontsize=8)
-    ax.legend(fontsize=7)
-    ax.grid(alpha=0.3, which="both")
-    _save(fig, "psrr.png")
+    _finish(fig, ax, "Frequency (Hz)", "(dI/I)/(dV/V) (dB), worst output",
+            f"Supply sensitivity, {label}", "psrr.png", "both")
 
 
 def wakeup(run, label):
@@ -90,12 +95,8 @@ def wakeup(run, label):
             ax.plot((time - release) * 1e6, wave * 1e6, color=colour, lw=0.8,
                     label=corner if k == 0 else None)
     ax.set_xlim(-2, 18)
-    ax.set_xlabel("Time after PD release (us)")
-    ax.set_ylabel("IOUT0 to IOUT7 (uA)")
-    ax.set_title(f"Wake-up, {label}", fontsize=8)
-    ax.legend(fontsize=7)
-    ax.grid(alpha=0.3)
-    _save(fig, "wakeup.png")
+    _finish(fig, ax, "Time after PD release (us)", "IOUT0 to IOUT7 (uA)",
+            f"Wake-up, {label}", "wakeup.png")
 
 
 def noise(run, label):
@@ -112,12 +113,8 @@ def noise(run, label):
         point = np.interp(np.log10(NOISE_POINT_HZ), np.log10(freq), density)
         ax.loglog(freq, density, color=colour, lw=1, label=corner)
         ax.loglog(NOISE_POINT_HZ, point, "o", color=colour, ms=4)
-    ax.set_xlabel("Frequency (Hz)")
-    ax.set_ylabel("IOUT0 noise (pA/rtHz)")
-    ax.set_title(f"Output current noise, marked at 10 kHz, {label}", fontsize=8)
-    ax.legend(fontsize=7)
-    ax.grid(alpha=0.3, which="both")
-    _save(fig, "noise.png")
+    _finish(fig, ax, "Frequency (Hz)", "IOUT0 noise (pA/rtHz)",
+            f"Output current noise, marked at 10 kHz, {label}", "noise.png", "both")
 
 
 def mismatch(run, label):

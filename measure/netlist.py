@@ -11,24 +11,27 @@ MOS_MODEL = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
 INCLUDE = re.compile(r"^\.include\s+(\S+)", re.IGNORECASE)
 
 
-def _logical_lines(path):
+def logical_lines(text, where="netlist"):
     """Lines of a deck with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        stripped = raw.split("$", 1)[0].strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise MeasureError(f"{where}: continuation before any line")
+            lines[-1] += " " + stripped[1:]
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def _logical_lines(path):
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: missing")
-    lines = []
     with open(path) as handle:
-        for raw in handle:
-            text = raw.split("$", 1)[0].rstrip()
-            stripped = text.strip()
-            if not stripped or stripped.startswith("*"):
-                continue
-            if stripped.startswith("+"):
-                if not lines:
-                    raise MeasureError(f"{path}: continuation before any line")
-                lines[-1] += " " + stripped[1:]
-            else:
-                lines.append(stripped)
-    return lines
+        return logical_lines(handle.read(), path)
 
 
 def read_deck(path):

@@ -5,6 +5,7 @@
 import re
 from dataclasses import dataclass, field
 
+from measure.netlist import logical_lines
 from model.okabias import ModelError
 
 CORE = "okabias_core"
@@ -48,26 +49,10 @@ class Core:
 # Netlist reading
 # -----------------------------------------------------------------------------
 
-def _logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$", 1)[0].rstrip()
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not lines:
-                raise ModelError("netlist: continuation before any line")
-            lines[-1] += " " + stripped[1:]
-        else:
-            lines.append(stripped)
-    return lines
-
-
 def read_subckts(text):
     """{name: (ports, [Device])} of every subcircuit, X lines only."""
     subckts, inside = {}, None
-    for line in _logical_lines(text):
+    for line in logical_lines(text):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":

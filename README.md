@@ -1,6 +1,6 @@
 # Okabias
 
-Okabias is a SKY130 hard macro that sinks eight matched 10 uA bias currents for the analog tiles of an accelerator die. It runs from the 1.62 to 1.98 V core supply over -40 to 105 C. The current is the sum of a PTAT current, VT ln(8)/R1 from a 1:8 pair of vertical pnp transistors, and a VEB/R2 current, so it holds its value over temperature. An error amplifier closes the self-biased core, a start-up block keeps it out of its zero-current state, and eight NMOS wide-swing cascode sinks copy the core current to the pins. The PD pin powers the macro down, and the outputs return within 10 us of its release.
+Okabias is a SKY130 hard macro that sinks eight matched 10 uA bias currents for the analog tiles of an accelerator die. It runs from the 1.62 to 1.98 V core supply over -40 to 105 C. The current is the sum of a PTAT current, VT ln(8)/R1 from a 1:8 pair of vertical pnp transistors, and a VEB/R2 current, so it holds its value over temperature. An error amplifier closes the self-biased core, a start-up block keeps it out of its zero-current state, and eight NMOS wide-swing cascode sinks copy the core current to the pins. The PD pin powers the macro down, and the outputs return within 10 us of its release. A Python model in model/ predicts the output current against temperature, its spread and its noise from block testbenches of the core. The macro holds no logic, because PD is buffered by transistors inside the start-up block, so it has no logic testbench and no OpenROAD flow.
 
 ## 1. Block diagram
 
@@ -25,38 +25,53 @@ The macro contains four leaf blocks, each a hand-written SPICE subcircuit in spi
 
 ## 2. Results
 
-Every figure below comes from the sign-off run of 2026-12-25 (`signoff run signoff/okabias.toml`, in the CI runs of clean clones at commits 269cafa and cc42c04, which printed the same figures). Each figure comes from transistor-level simulation with the extracted layout of the core (capacitance only) and the schematics of the start-up block, the sinks and the PD driver; none comes from the model, which is not built. The worst figure over the corners that the row names is shown, with where it fell.
+Every figure below comes from the sign-off run at commit 8b50181 on 2026-12-26 (`signoff run signoff/okabias.toml`), and the table is written by doc/tables.py from that run, as is the datasheet's table of electrical characteristics. Each figure comes from transistor-level simulation with the extracted layout of the core (capacitance only) and the schematics of the start-up block, the sinks and the PD driver. The model row compares the model with those transistors. Each cell gives the least to the greatest value at that corner, or the statistic that the row names.
 
-| Row | Limit | Worst figure | Where | State |
-|---|---|---|---|---|
-| function at typical: each output, 0.5 V to supply | 7 to 13 uA | 9.86 uA (9.86 to 9.89) | tt | met |
-| output current, every corner and temperature | 7 to 13 uA | 11.50 uA (8.66 to 11.50) | ff_hot, 27 C, 1.98 V | met |
-| drift from the 27 C value, -40 to 105 C | at most 2% (stretch 1%) | 0.86% | tt | met, stretch met |
-| matching, sigma of each output less the mean of eight | at most 1% | 0.51% (0.29 to 0.51) | tt, 30 samples | met |
-| supply sensitivity, DC to 100 kHz | at most -30 dB | -32.5 dB | tt | met |
-| supply sensitivity, to 100 MHz | at most -10 dB | -10.6 dB | ff_hot | met |
-| wake-up after power-down | at most 10 us | 5.99 us | ff_hot | met |
-| supply current | at most 80 uA | 55.7 uA | tt | met |
-| power-down current | at most 0.5 uA | 1.09 nA | ff_hot | met |
-| output after a slow supply ramp | 7 to 13 uA | 11.39 uA (8.69 to 11.39) | ff_hot | met |
-| loop phase margin (double injection) | at least 45 degrees | 51.2 degrees | ff_hot | met |
-| output noise at 10 kHz (stretch) | at most 5 pA/rtHz | 32.1 pA/rtHz | ff_hot | unmet, listed |
-| model against transistors | at most 0.5% | not built | | listed |
-| amplifier tail margin (project) | at least 0.1 V | 0.33 V | ss_cold | met |
-| amplifier offset against supply (project) | at most 0.86 mV/V | 0.0089 mV/V | ss_cold | met |
-| output current, 30 mismatch samples (project) | 7 to 13 uA | 12.41 uA (7.93 to 12.41) | ff_hot sample 29 | met in all 60 runs |
-| wake-up, 30 mismatch samples (project) | at most 10 us | 4.18 us | ss_cold sample 2 | met |
-| DC solutions of the closed loop, VG swept down and up, 30 samples (project) | exactly 1 | 1 in every sample | tt, ss_cold, ff_hot | met |
-| recovery from 20 and 50 ns power-down pulses (project) | at most 10 us | 7.31 us | ff_hot | met |
-| largest voltage across a gate oxide, power-down entry and exit (project) | at most 1.98 V | 2.09 V | ff_hot | unmet, listed |
-| testbench load pin voltage (project) | at least 0.5 V | 0.79 V | ss_cold | met |
-| drawn core alone: current from IREF into a reference diode (okabias_core) | 7 to 13 uA | 11.37 uA (8.69 to 11.37) | ff_hot | in range, listed until the start-up is drawn |
+<!-- results: generated by doc/tables.py -->
 
-The sign-off's last line for this run is SIGNOFF OPEN for both configurations. Every failing item stands on the pending list, signoff/pending, which CI prints: the gate-oxide row (unmet after three recorded attempts), the noise stretch row, the core-current row of the drawn core (in range, but judged with the start-up's schematic), the spread of the 200-sample run outside CI, and the items not built yet (the model and its block benches).
+| Row | Parameter | Limit | tt (1.8 V, 27 C) | ss_cold (ss, 1.62 V, -40 C) | ff_hot (ff, 1.98 V, 105 C) | Worst at | Source | State |
+|---|---|---|---|---|---|---|---|---|
+| function_typ | each of the eight outputs, 0.5 V to supply, at the typical corner | 7 to 13 uA | 9.86 to 9.89 uA |  |  | tt | okabias_core extracted, rest schematic | met |
+| iout | each output within 30% of 10 uA, untrimmed, 0.5 V to supply, every corner and temperature | 7 to 13 uA | 9.77 to 9.90 uA | 8.66 to 8.77 uA | 11.3 to 11.5 uA | ff_hot, 27 C, 1.98 V | okabias_core extracted, rest schematic | met |
+| drift | largest departure from the 27 C value, -40 to 105 C, untrimmed, each output | at most 2% | 0.858% |  |  | tt | okabias_core extracted, rest schematic | met |
+| drift_stretch | stretch: drift within 1% at typical process | at most 1% | 0.858% |  |  | tt | okabias_core extracted, rest schematic | met, stretch |
+| match0 | sigma of output 0 minus the mean of eight, untrimmed | at most 1% | 0.403% (sigma, 30 samples) |  |  | tt | okabias_core extracted, rest schematic | met |
+| match1 | sigma of output 1 minus the mean of eight, untrimmed | at most 1% | 0.346% (sigma, 30 samples) |  |  | tt | okabias_core extracted, rest schematic | met |
+| match2 | sigma of output 2 minus the mean of eight, untrimmed | at most 1% | 0.388% (sigma, 30 samples) |  |  | tt | okabias_core extracted, rest schematic | met |
+| match3 | sigma of output 3 minus the mean of eight, untrimmed | at most 1% | 0.408% (sigma, 30 samples) |  |  | tt | okabias_core extracted, rest schematic | met |
+| match4 | sigma of output 4 minus the mean of eight, untrimmed | at most 1% | 0.350% (sigma, 30 samples) |  |  | tt | okabias_core extracted, rest schematic | met |
+| match5 | sigma of output 5 minus the mean of eight, untrimmed | at most 1% | 0.289% (sigma, 30 samples) |  |  | tt | okabias_core extracted, rest schematic | met |
+| match6 | sigma of output 6 minus the mean of eight, untrimmed | at most 1% | 0.510% (sigma, 30 samples) |  |  | tt | okabias_core extracted, rest schematic | met |
+| match7 | sigma of output 7 minus the mean of eight, untrimmed | at most 1% | 0.424% (sigma, 30 samples) |  |  | tt | okabias_core extracted, rest schematic | met |
+| psrr_lf | largest supply sensitivity from DC to 100 kHz, each output | at most -30 dB | -32.5 dB | -33.1 dB | -33.8 dB | tt | okabias_core extracted, rest schematic | met |
+| psrr_peak | largest supply sensitivity from DC to 100 MHz, each output | at most -10 dB | -11.2 dB | -11.2 dB | -10.6 dB | ff_hot | okabias_core extracted, rest schematic | met |
+| wakeup | from power-down release until each output stays within 1% of final | at most 10 us | 5.061 to 5.062 us | 3.96 us | 5.989 to 5.990 us | ff_hot | okabias_core extracted, rest schematic | met |
+| supply | supply current of the macro, delivered output currents excluded | at most 80 uA | 55.7 uA |  |  | tt | okabias_core extracted, rest schematic | met |
+| pd | supply current in power-down, taken from a transient; the fast corner is at 105 C | at most 0.5 uA | 0.727 nA | 0.640 nA | 1.09 nA | ff_hot | okabias_core extracted, rest schematic | met |
+| startup | each output after a slow supply ramp with power-down released | 7 to 13 uA | 9.88 uA | 8.69 uA | 11.4 uA | ff_hot | okabias_core extracted, rest schematic | met |
+| stability | phase margin of the error amplifier loop around the core | at least 45 deg | 52.0 deg | 52.1 deg | 51.2 deg | ff_hot | okabias_core extracted, rest schematic | met |
+| noise | stretch: output current noise at 10 kHz, estimated from .noise | at most 5 pA/rtHz | 25.9 pA/rtHz | 20.7 pA/rtHz | 32.1 pA/rtHz | ff_hot | okabias_core extracted, rest schematic | missed, stretch |
+| model | largest gap between the model and the transistors in output current, -40 to 105 C | at most 0.5% | 0.00385% | 0.00360% | 0.00614% | ff_hot | okabias_core extracted, rest schematic | met |
+| amp_tail | amplifier tail VSD above its saturation voltage | at least 0.1 V |  | 0.328 V |  | ss_cold | okabias_core extracted, rest schematic | met |
+| amp_offset_supply | amplifier input difference moving with VDD from 1.62 to 1.98 V | at most 0.86 mV/V |  | 0.00886 mV/V | 0.00750 mV/V | ss_cold | okabias_core extracted, rest schematic | met |
+| iout_mismatch | each output, 0.5 V to supply, in every one of 30 mismatch samples | 7 to 13 uA |  | 7.93 to 9.59 uA | 10.5 to 12.4 uA | ff_hot, sample 29 | okabias_core extracted, rest schematic | met |
+| wakeup_mismatch | wake-up in every one of 30 mismatch samples | at most 10 us |  | 3.79 to 4.18 us |  | ss_cold, sample 2 | okabias_core extracted, rest schematic | met |
+| one_point_down | DC solutions of the closed loop met on the sweep of VG from VDD to 0 V, in every one of 30 mismatch samples | exactly 1 | 1 | 1 | 1 | tt, sample 1 | okabias_core extracted, rest schematic | met |
+| one_point_up | DC solutions of the closed loop met on the sweep of VG from 0 V to VDD, in every one of 30 mismatch samples | exactly 1 | 1 | 1 | 1 | tt, sample 1 | okabias_core extracted, rest schematic | met |
+| pd_oxide | largest voltage across any gate oxide of the macro through power-down entry, dwell and exit | at most 1.98 V | 1.91 V | 1.74 V | 2.09 V | ff_hot | okabias_core extracted, rest schematic | missed, pending, out of reach |
+| pulse_recovery | every output back within 1% of its value before a 20 ns or 50 ns power-down pulse at the operating point | at most 10 us | 4.13 to 4.26 us | 2.77 to 2.96 us | 6.37 to 7.31 us | ff_hot | okabias_core extracted, rest schematic | met |
+| load_pin | pin voltage that the testbench load mirror sets at 10 uA | at least 0.5 V | 1.15 V | 0.791 V | 1.52 V | ss_cold | configured netlists | met |
+| model_drift | drift that the model predicts from its block benches, -40 to 105 C | at most 2% | 0.853% |  |  | tt | okabias_core extracted, rest schematic | met |
+
+<!-- end of results -->
+
+The sign-off's last line for this run is SIGNOFF OPEN for both configurations, and the four planted faults of signoff/okabias.toml and the one of signoff/okabias_core.toml are caught. Every failing item stands on the pending list, signoff/pending, which CI prints: the gate-oxide row (unmet after three recorded attempts), the noise stretch row, the core-current row of the drawn core (in range, but judged with the start-up's schematic) and the spread of the 200-sample run outside CI.
+
+The model follows the transistors to 0.006% or better over -40 to 105 C at every corner, predicts the drift to within 0.01 points, and sums the noise at 10 kHz to within 1% of the noise testbench. It shows that R2/R1 = 13 is within 0.07 points of the least drift that the kit's curvature allows (0.77 to 0.79%), and that the amplifier's offset, about 2 mV sigma at the taps, sets most of the output spread (datasheet, section 7).
 
 The drawn core has its own configuration, signoff/okabias_core.toml: no DRC error in either deck, an LVS match and the planted layout fault caught, with its core-current row open until the start-up block is drawn.
 
-`make mismatch200` (200 mismatch samples of the dc and equilibria testbenches at ss_cold and ff_hot) and `make crossings` (each block's shortest testbench at the crossings of the specification's ranges) are not part of CI. Their results are in the datasheet, section 7. In the 200-sample run the closed loop has exactly one DC solution each way in all 400 samples. The dc testbench gives 7.38 to 10.32 uA at ss_cold in 197 runs and 9.93 to 12.41 uA at ff_hot in 199, with two kinds of failure: ff_hot sample 48 reaches 13.44 uA, over the 13 uA limit, and three runs at ss_cold stopped at the operating-point check after ngspice's transient fallback, while their settled transients lie from 8.1 to 9.2 uA. Both stand on the pending list. All six crossings meet their rows; the wake-up at ss, 105 C and 1.98 V (9.58 us) has the least margin.
+`make mismatch200` (200 mismatch samples of the dc and equilibria testbenches at ss_cold and ff_hot), `make crossings` (each block's shortest testbench at the crossings of the specification's ranges), `make model-crossings` (the model at tt and every crossing, 1 C steps) and `make model-trim` (output and drift against an R1 trim code) are not part of CI. Their results are in the datasheet, section 8. In the 200-sample run the closed loop has exactly one DC solution each way in all 400 samples. The dc testbench gives 7.38 to 10.32 uA at ss_cold in 197 runs and 9.93 to 12.41 uA at ff_hot in 199, with two kinds of failure: ff_hot sample 48 reaches 13.44 uA, over the 13 uA limit, and three runs at ss_cold stopped at the operating-point check after ngspice's transient fallback, while their settled transients lie from 8.1 to 9.2 uA. Both stand on the pending list. All six crossings meet their rows; the wake-up at ss, 105 C and 1.98 V (9.58 us) has the least margin. The model meets its 0.5% row at all seven corners of the model record.
 
 ## 3. Tools
 
@@ -68,7 +83,7 @@ The project needs these tools on the machine:
 | SKY130 kit (sky130A) under `PDK_ROOT` | device models and the sky130_fd_sc_hd buffer that drives PD in the testbenches |
 | `signoff` | runs the benches at the locked corners and judges every row; its last line, SIGNOFF PASS, is the only sign-off |
 | Magic | draws the core from the kit's device generators (`make layout`) |
-| Python 3.11 with the packages of requirements.txt | measurements, tests and plots, installed into build/venv by the Makefile |
+| Python 3.11 with the packages of requirements.txt | measurements, the model (numpy and scipy), tests and plots, installed into build/venv by the Makefile |
 
 ## 4. Commands
 
@@ -80,7 +95,9 @@ The tests set up the same environment, run the measurement tests, run `signoff r
 
     make test
 
-Both build the drawn core first (`make layout`, into build/layout), and both stop with an error message when ngspice, Magic, the kit under `PDK_ROOT` or `signoff` is missing. The whole of CI (`.ci/run`, which calls `make test`) took 23.1 minutes in a clean clone on 8 free cores (commit cc42c04, 128 CPU-minutes), so it needs a little over an hour on 2 cores. That run printed the same figures as the run that section 2 names.
+Both build the drawn core first (`make layout`, into build/layout), and both stop with an error message when ngspice, Magic, the kit under `PDK_ROOT` or `signoff` is missing. The two sign-off runs of section 2 took 26 minutes on 8 cores (2026-12-26, commit 8b50181), part of that time shared with a 4-core run of `make model-crossings`. The earlier CI run in a clean clone at commit cc42c04, before the model, used 128 CPU-minutes, and the model testbench adds four runs of about 4 CPU-minutes each, so CI needs a little over an hour on 2 cores.
+
+`make plots LABEL="..."` redraws the datasheet's curves and rewrites the tables of README and the datasheet from the sign-off run in build/signoff/okabias.
 
 ## 5. Layout of the repository
 
@@ -90,6 +107,7 @@ Both build the drawn core first (`make layout`, into build/layout), and both sto
 | layout/ | the Magic script that draws the core, and the script that pictures it |
 | bench/ | ngspice testbenches and the shared fixture (output load, PD driver, current probes) |
 | measure/ | Python measurements run after each testbench |
+| model/ | the model of output current, spread and noise, its command testbench and its long records |
 | tests/ | pytest tests of the measurements, test inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | the sign-off configurations, the locked limits, the pending list, the records of attempts on unmet rows, and the crossings configuration |
-| doc/ | datasheet, design review, failure log and plots |
+| doc/ | datasheet, design review, failure log, the generated table of characteristics, and plots with the scripts that make them |
