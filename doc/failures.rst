@@ -435,6 +435,18 @@ rather than failing. The hunk now deletes the capacitor array with its
 straps, and the row fails at every corner with margins of -88 to -102
 degrees.
 
+5.12 Noise spectrum held one point
+----------------------------------
+
+The noise testbench ran .noise at 10 kHz alone, so the datasheet had no
+spectrum to draw. A second, wide .noise run added after the first wrote
+its table with ``setplot noise1``, which is the first run's spectrum, and
+the file again held the 10 kHz point only (``signoff sim
+signoff/okabias.toml noise --corner tt``). After an analysis ngspice leaves
+the integrated-noise plot current, so the testbench now selects the plot
+before it (``setplot previous``), and doc/plots.py stops if the spectrum
+has fewer than two frequencies or misses 10 kHz.
+
 6. Layout
 =========
 

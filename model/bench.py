@@ -11,12 +11,12 @@ import sys
 import numpy as np
 
 from measure.figures import drift_pct
-from measure.table import MeasureError, read_table
+from measure.table import MeasureError, read_table, vector
 from model import blocks as parts
 from model import okabias as model
 from model.records import to_record
 
-TEMPS = np.arange(-40.0, 105.5, 1.0)
+TEMPS = model.SWEEP_C
 PNP_CURRENTS = (2.5e-6, 5e-6, 10e-6)
 SAMPLES = 30
 NOISE_HZ = 1e4
@@ -38,7 +38,6 @@ class Corner:
         self.netlist = environ["SIGNOFF_NETLIST"]
         self.vdd = float(environ["SIGNOFF_VDD"])
         self.temp = float(environ["SIGNOFF_TEMP"])
-        self.name = environ.get("SIGNOFF_CORNER", "corner")
         self.root = os.getcwd()
 
 
@@ -69,9 +68,7 @@ def table(corner, name):
 
 
 def column(data, name):
-    if name not in data:
-        raise model.ModelError(f"no vector {name}")
-    return np.real(data[name])
+    return np.real(vector(data, name))
 
 
 def table_in_temper(temps, values):

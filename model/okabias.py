@@ -16,6 +16,7 @@ CHARGE = 1.602176634e-19
 KELVIN = 273.15
 PAIR_RATIO = 8
 REFERENCE_C = 27.0
+SWEEP_C = np.arange(-40.0, 105.5, 1.0)
 
 
 class ModelError(Exception):

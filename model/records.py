@@ -11,11 +11,11 @@ import sys
 import numpy as np
 
 from measure.figures import drift_pct
+from measure.table import MeasureError, read_table, vector
 from model import okabias as model
 
 TRIM_CODES = range(-8, 9)
 TRIM_STEP = 0.01
-FINE_TEMPS = np.arange(-40.0, 105.5, 1.0)
 CURVES = ("tap_a", "tap_b", "offset", "copy_b", "copy_ref", "sink")
 RESISTORS = ("r1", "r2a", "r2b")
 
@@ -77,9 +77,9 @@ def trim(blocks, codes=TRIM_CODES, step=TRIM_STEP):
     for code in codes:
         scaled = model.Blocks(**{**blocks.__dict__, "r1": model.Resistor(
             blocks.r1.r0 * (1.0 + code * step), blocks.r1.tc1, blocks.r1.tc2)})
-        current = model.output(scaled, FINE_TEMPS)
-        rows.append((code, float(np.interp(model.REFERENCE_C, FINE_TEMPS, current)),
-                     drift_pct(FINE_TEMPS, current)))
+        current = model.output(scaled, model.SWEEP_C)
+        rows.append((code, float(np.interp(model.REFERENCE_C, model.SWEEP_C, current)),
+                     drift_pct(model.SWEEP_C, current)))
     return rows
 
 
@@ -92,16 +92,13 @@ def crossings(run):
              "Transistor drift (%) | Model at 27 C (uA) |", "|---|---|---|---|---|"]
     for path in folders:
         folder = os.path.dirname(path)
-        blocks, figures = load(folder)
-        current = model.output(blocks, FINE_TEMPS)
-        with open(os.path.join(folder, "model_sweep_fine.txt"), "w") as handle:
-            handle.write("temp_c model_ua\n")
-            for temp, value in zip(FINE_TEMPS, current):
-                handle.write(f"{temp:g} {value * 1e6:.6f}\n")
-        at_27 = float(np.interp(model.REFERENCE_C, FINE_TEMPS, current)) * 1e6
+        _, figures = load(folder)
+        sweep = read_table(os.path.join(folder, "model_sweep.txt"))
+        at_27 = float(np.interp(model.REFERENCE_C, sweep["scale"],
+                                vector(sweep, "model_ua", folder)))
         lines.append(f"| {os.path.basename(folder)} | {figures['error_pct']:.3f} | "
-                     f"{drift_pct(FINE_TEMPS, current):.3f} | "
-                     f"{figures['macro_drift_pct']:.3f} | {at_27:.3f} |")
+                     f"{figures['drift_pct']:.3f} | {figures['macro_drift_pct']:.3f} | "
+                     f"{at_27:.3f} |")
     return "\n".join(lines) + "\n"
 
 
@@ -121,7 +118,7 @@ def main(argv):
             for code, current, drift in trim(blocks):
                 text += f"| {code} | {1 + code * TRIM_STEP:.2f} | {current * 1e6:.3f} | {drift:.3f} |\n"
             name = "trim.md"
-    except model.ModelError as error:
+    except (model.ModelError, MeasureError) as error:
         print(f"model.records: {error}", file=sys.stderr)
         return 1
     with open(os.path.join(args.folder, name), "w") as handle:

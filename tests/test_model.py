@@ -333,3 +333,8 @@ def test_least_drift_finds_the_floor_of_a_bowed_core():
     assert drift(scale * 0.98) > floor and drift(scale * 1.02) > floor
     assert floor == pytest.approx(drift(scale), rel=1e-9)
     assert floor > 0.05
+
+
+def test_crossings_record_without_runs_fails(tmp_path):
+    with pytest.raises(model.ModelError, match="no corner"):
+        records.crossings(str(tmp_path))
