@@ -21,9 +21,9 @@ set core_sources {
 set amp_sources {
     XMT     p    60    2    10  CS     BIASF  VDD    VDD
     XMPL    p    120   1    8   SP6    VG     VDD    VDD
-    XMP6    p    32    2    4   VGA    O1     SP6    VDD
+    XMP6    p    64    2    8   VGA    O1     SP6    VDD
     XMBK    p    30    2    5   VBK    BIASF  VDD    VDD
-    XCF     p    20    10   1   VDD    BIASF  VDD    VDD
+    XCF     p    40    10   2   VDD    BIASF  VDD    VDD
     XMBN    p    6     2    1   VBN    BIASF  VDD    VDD
     XMBC    p    6     2    1   VBC    BIASF  VDD    VDD
     XMP3    p    8     2    1   MG     MG     VDD    VDD
@@ -44,7 +44,7 @@ set amp_pair {
     XMF1    n    0.42  8    1   VG     VDD    BF1    VSS
     XMF2    n    0.42  8    1   BF1    VDD    BF2    VSS
     XMF3    n    0.42  8    1   BF2    VDD    BIASF  VSS
-    XMFD    n    0.42  1    1   VG     ZN     BIASF  VSS
+    XMFD    n    4.2   1    1   VG     ZN     BIASF  VSS
     XMSK    n    0.42  1    1   VBK    ZN     VBN    VSS
     XMON    n    0.42  1    1   O1     ZN     VGA    VSS
 }
@@ -52,7 +52,7 @@ set amp_pair {
 set amp_sinks {
     XMN1    n    13    4    13  D1     VBN    VSS    VSS
     XMN2    n    13    4    13  D2     VBN    VSS    VSS
-    XMN7    n    12    4    12  VGA    VBN    VSS    VSS
+    XMN7    n    24    4    24  VGA    VBN    VSS    VSS
 }
 
 # power-down clamps and start-up shift

@@ -22,8 +22,8 @@ XMF2   BF1  VDD   BF2   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42                  $ as XMF1
 XMF3   BF2  VDD   BIASF VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42                  $ as XMF1
-XCF    VDD  BIASF VDD  VDD  sky130_fd_pr__pfet_01v8 W=20 L=10 nf=1
-+ ad=5.8 as=5.8 pd=40.58 ps=40.58                     $ up to 1.7 pF of gate
+XCF    VDD  BIASF VDD  VDD  sky130_fd_pr__pfet_01v8 W=40 L=10 nf=2
++ ad=5.8 as=11.6 pd=40.58 ps=81.16                    $ up to 3.4 pF, so wiring to VSS moves BIASF little at 100 kHz
 
 * -----------------------------------------------------------------------------
 * Start-up bypass
@@ -41,8 +41,8 @@ XMZS   ZN   PDH   ZS   VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42                 $ switch at ZN, so ZS rests at VDD
 XMZD   ZN   VBN   VSS  VSS  sky130_fd_pr__nfet_01v8 W=4 L=4 nf=4
 + ad=0.58 as=0.87 pd=5.16 ps=7.74                     $ 2 uA, twice XMZU at ff_hot
-XMFD   BIAS ZN    BIASF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                  $ bypass switch, minimum size, off at the operating point
+XMFD   BIAS ZN    BIASF VSS sky130_fd_pr__nfet_01v8 W=4.2 L=1 nf=1
++ ad=1.218 as=1.218 pd=8.98 ps=8.98                    $ bypass switch, wide because its body effect leaves it near threshold
 XMBK   VBK  BIASF VDD  VDD  sky130_fd_pr__pfet_01v8 W=30 L=2 nf=5
 + ad=5.22 as=5.22 pd=37.74 ps=37.74                   $ five times XMBN
 XMSK   VBK  ZN    VBN  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
@@ -82,18 +82,20 @@ XMP4   O1   MG    VDD  VDD  sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1
 * Output stage
 * -----------------------------------------------------------------------------
 
-* XMP6 is four times XMP4 and XMN7 takes six units of XMNB, so the stage
-* balances at equal inputs.
+* XMP6 is eight times XMP4 and XMN7 takes twelve units of XMNB, so the stage
+* balances at equal inputs.  The stage runs at twice the first design's
+* current because its output conductance sets how far wiring capacitance
+* from VG to VSS pulls VG off VDD near the loop's crossover.
 * XMPL lets XMP6 source at most about four times the core current at the
 * present VG.  After a collapse VG is high, so XMP6 can no longer hold it
 * against the kick, whatever charge O1 has kept.  XMON holds O1 at OUT while the bias is
 * absent, so XMP6 starts from its balance point when the bias returns.
 XMPL   SP6  BIAS  VDD  VDD  sky130_fd_pr__pfet_01v8 W=120 L=1 nf=8
 + ad=17.4 as=21.75 pd=122.32 ps=152.9                 $ deep triode at 6.5 uA
-XMP6   OUT  O1    SP6  VDD  sky130_fd_pr__pfet_01v8 W=32 L=2 nf=4
-+ ad=4.64 as=6.96 pd=33.16 ps=49.74                   $ 6.5 uA, fingers as XMP4
-XMN7   OUT  VBN   VSS  VSS  sky130_fd_pr__nfet_01v8 W=12 L=4 nf=12
-+ ad=1.74 as=2.03 pd=15.48 ps=18.06                    $ six units of XMNB, about 6 uA
+XMP6   OUT  O1    SP6  VDD  sky130_fd_pr__pfet_01v8 W=64 L=2 nf=8
++ ad=9.28 as=11.6 pd=66.32 ps=82.9                    $ 13 uA, fingers as XMP4
+XMN7   OUT  VBN   VSS  VSS  sky130_fd_pr__nfet_01v8 W=24 L=4 nf=24
++ ad=3.48 as=3.77 pd=30.96 ps=33.54                    $ twelve units of XMNB, about 12 uA
 XMON   O1   ZN    OUT  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42                  $ switch, minimum size, off at the operating point
 
