@@ -54,9 +54,9 @@ the three corners (pin testbench, ``signoff sim signoff/okabias.toml pin
 --corner tt,ss_cold,ff_hot``). This is the device capacitance of the
 cascode's drain from the schematic sinks, with no wire, because the sinks
 and the top-level routing are not drawn. The drawn core does not touch the
-output pins. The supply sensitivity to 100 MHz
-is set by the charge that this capacitance passes, so the drawn sinks must not
-raise it.
+output pins. The supply sensitivity has a maximum near the core loop's
+crossover, at a few megahertz, and rises again toward 100 MHz, the edge of
+the specified band (sections 5 and 8.4).
 
 3. Operation
 ============
@@ -72,9 +72,11 @@ with a PMOS mirror load, referred to VDD, and it drives a PMOS common-source
 output stage. The Miller capacitor, with a series resistor that moves its
 zero into the left half plane, joins that stage's gate to VG. Above the
 loop's crossover the output stage then acts as a diode from VDD, so the gates
-of the PMOS sources follow the supply. The amplifier's tail and bias copies
-take their gate from VG through a low-pass filter, so the amplifier is biased
-by the core itself.
+of the PMOS sources follow the supply. The output stage runs at 13 uA, so
+that near the crossover its conductance holds VG to VDD against the wiring
+capacitance from VG to VSS. The amplifier's tail and bias copies take their
+gate (BIASF) from VG through a low-pass filter into 3.4 pF, so the amplifier
+is biased by the core itself.
 
 3.2 Sinks
 ---------
@@ -120,21 +122,30 @@ has its own clamp, so no node floats. The table below lists those nodes.
      - VSS
 
 The pd testbench fails if any node of the macro lies more than 50 mV from a
-rail at the end of its power-down dwell, at every corner. None of these nodes
-sets the wake-up: on release the clamps let go within about 60 ns, and the
-wake-up time is set by the core's start and the sink bias's MIM capacitors
-(section 4).
+rail at the end of its power-down dwell, at every corner. On release the
+clamps let go within about 60 ns, and the wake-up is then set by the core's
+start, the sink bias's MIM capacitors and the amplifier's filtered bias
+BIASF (section 3.4).
 
 3.4 Wake-up
 -----------
 
 On release the clamps let go within about 60 ns, the start-up block's kick
 brings the core up, and the sink bias nodes VGN and VCAS charge their MIM
-capacitors. Each output is within 1% of its final value 3.96 us (ss_cold)
-to 5.99 us (ff_hot) after PD falls, and within 1% of its value before a
-20 ns or 50 ns power-down pulse 2.77 to 7.31 us after the pulse (section 4).
-A power-down pulse of any length is therefore safe: the macro either keeps
-its state or starts from power-down.
+capacitors. Until the amplifier's bias is up, node ZN holds the bypass XMFD
+on, which ties BIASF to VG past the bias filter. Once ZN falls, whatever
+difference is left between BIASF and VG settles through the filter, and the
+outputs sit slightly high until it has. At ss, 105 C and 1.62 V, the
+latest case of section 8.4 at 6.15 us, about 25 mV is left (the wakeup
+testbench at that case with BIASF and VG saved, run by hand).
+
+Each output is within 1% of its final value 2.34 us (ff_hot) to 4.27 us
+(ss_cold) after PD falls at the three corners of section 4, and 2.34 to
+6.15 us at the ends of the supply and temperature ranges at every corner
+(section 8.4). Each is within 1% of its value before a 20 ns or 50 ns
+power-down pulse 1.43 to 5.80 us after the pulse (section 4). A power-down pulse of
+any length is therefore safe: the macro either keeps its state or starts
+from power-down.
 
 3.5 Start-up
 ------------
@@ -151,10 +162,10 @@ rest in its zero-current state. The comparator has no hysteresis.
 4. Electrical characteristics
 =============================
 
-Every figure of this section comes from the sign-off run at commit 8b50181
-(``signoff run signoff/okabias.toml`` on 2026-12-26), simulated with the
-extracted core (okabias_core, capacitance only) and the start-up block, the
-sinks and the PD driver from their schematics. Typical is tt, 1.8 V, 27 C;
+Every figure of this section comes from the CI run of a clean clone at
+commit 45731fd (``signoff run signoff/okabias.toml`` on 2026-12-26),
+simulated with the extracted core (okabias_core, capacitance only) and the
+start-up block, the sinks and the PD driver from their schematics. Typical is tt, 1.8 V, 27 C;
 the corners are ss_cold (ss, 1.62 V, -40 C, high resistance and capacitance)
 and ff_hot (ff, 1.98 V, 105 C, low resistance and capacitance). Each row is
 judged at the corners in its column heads; the row iout also spans -40, 27
@@ -213,7 +224,7 @@ between VGA and VG:
 The core (okabias_core, with the amplifier drawn flat inside it) is drawn by
 layout/okabias_core.tcl, which places the kit's generated devices and joins
 them with straight metal runs (``make layout``). It occupies
-75123 um2. The matching structures are these:
+78453 um2. The matching structures are these:
 
 - the nine pnp units as a 3 by 3 common centroid with QA in the middle, in a
   ring of 16 dummy units tied to VSS;
@@ -224,8 +235,8 @@ them with straight metal runs (``make layout``). It occupies
 
 The drawn core has no DRC error in either rule deck (KLayout's and Magic's)
 and matches its schematic in LVS (``signoff run signoff/okabias_core.toml``
-at commit 8b50181). Its testbench core prints 9.87 uA at tt, 8.69 uA at
-ss_cold and 11.37 uA at ff_hot, sourced from IREF into a diode-connected
+in the CI run at commit 45731fd). Its testbench core prints 9.88 uA at tt,
+8.69 uA at ss_cold and 11.37 uA at ff_hot, sourced from IREF into a diode-connected
 nfet_01v8. That row stays open until the start-up block is drawn, because
 signoff judges it with the start-up's schematic.
 
@@ -321,21 +332,21 @@ testbench.
      - 0.0036%
      - 0.0061%
    * - drift, model (transistors)
-     - 0.853% (0.858%)
-     - 0.886% (0.890%)
-     - 0.811% (0.815%)
+     - 0.849% (0.854%)
+     - 0.884% (0.887%)
+     - 0.806% (0.811%)
    * - R2/R1; ratio of least drift; that least drift
      - 13.00; 13.08; 0.78%
      - 13.00; 13.12; 0.79%
      - 13.00; 13.04; 0.77%
    * - output at the corner's temperature, model
      - 9.88 uA
-     - 8.69 uA
+     - 8.70 uA
      - 11.39 uA
    * - one-sigma output spread, model (transistors, 30 samples)
-     - 4.97%
-     - 5.21% (4.42%)
-     - 4.79% (4.46%)
+     - 3.94%
+     - 4.20% (3.24%)
+     - 3.78% (3.03%)
    * - noise at 10 kHz, model (noise testbench)
      - 25.7 pA/rtHz (25.9)
      - 20.5 pA/rtHz (20.7)
@@ -344,9 +355,10 @@ testbench.
 The model follows the transistors to better than a hundredth of a percent,
 because each block figure is taken at the core's own node voltages and at
 the sweep's own temperatures. Its drift differs from the transistors' by
-less than 0.01 points. The spread is 8 to 18% above the transistors' pooled
-spread, about the uncertainty of a sigma taken from 30 samples (13%), and
-the noise is within 1%.
+less than 0.01 points. The spread is 25 to 30% above the transistors'
+pooled spread (the standard deviation over the mean of every output value
+that the 30 dc samples print), more than the uncertainty of a sigma taken
+from 30 samples (13%), and the noise is within 1%.
 
 The block figures explain the design. The resistor body has tc1 = 507 ppm/K
 and tc2 = 1.22 ppm/K^2 about 27 C, and the heads, with no coefficient, are
@@ -354,7 +366,7 @@ and tc2 = 1.22 ppm/K^2 about 27 C, and the heads, with no coefficient, are
 With R2/R1 = 13 the drift is within 0.07 points of the least that any ratio
 gives (0.77 to 0.79%), which is the curvature of the kit's pnp and resistor,
 so a lower drift needs a second-order correction rather than a trim of the
-ratio. The amplifier's systematic offset is 16 to 22 uV at the taps.
+ratio. The amplifier's systematic offset is 23 to 33 uV at the taps.
 
 The spread comes mostly from the amplifier. The table below gives each
 term's share of the one-sigma output spread at tt, with the block's own
@@ -368,8 +380,8 @@ sigma over its 30 instances.
      - Sigma of the block figure
      - Share of the output spread
    * - amplifier offset at the taps
-     - 2.03 mV
-     - 4.29%
+     - 1.44 mV
+     - 3.04%
    * - MPB over MPA
      - 1.18%
      - 1.81%
@@ -386,7 +398,7 @@ sigma over its 30 instances.
      - 0.30%, 0.08%, 0.08%, 69 uV
      - 0.16%, 0.02%, 0.07%, 0.07%
 
-The amplifier's offset sigma is about three times the 0.7 mV that the plan
+The amplifier's offset sigma is about twice the 0.7 mV that the plan
 budgeted for its input pair alone, and the PMOS copies mismatch by 1.2 to
 1.3% against a budget of 0.7%, because the sources run in weak inversion.
 Together they set the spread at the extremes, which the 200-sample run of
@@ -406,10 +418,11 @@ crossings.md). ``make model-trim`` prints the output at 27 C and the drift
 against an R1 trim code of 1% steps at tt, for a production trim that is
 not built.
 
-The table below gives the model crossings record (``make model-crossings``
-on 2026-12-26 at commit 8b50181, extracted core). The model meets the
+The table below gives the model crossings record (the commands of ``make
+model-crossings`` with ``-j 2`` added, on 2026-12-26 at commit 45731fd,
+extracted core). The model meets the
 specification's model row at every crossing, and the drift stays within
-0.82 to 0.90% at all seven.
+0.81 to 0.89% at all seven.
 
 .. list-table::
    :header-rows: 1
@@ -419,40 +432,40 @@ specification's model row at every crossing, and the drift stays within
      - Model against transistors
      - Drift, model (transistors)
      - Model at 27 C
-   * - tt
+   * - tt, res and cap typical
      - 0.004%
-     - 0.853% (0.858%)
-     - 9.88 uA
+     - 0.849% (0.854%)
+     - 9.89 uA
    * - ss, -40 C, 1.62 V, res and cap low
      - 0.009%
-     - 0.819% (0.824%)
+     - 0.816% (0.821%)
      - 11.66 uA
    * - ff, 105 C, 1.62 V, res and cap high
      - 0.006%
-     - 0.893% (0.895%)
+     - 0.889% (0.892%)
      - 8.63 uA
-   * - sf, 27 C, 1.8 V
+   * - sf, 27 C, 1.8 V, res and cap typical
      - 0.004%
-     - 0.836% (0.841%)
+     - 0.833% (0.838%)
      - 9.87 uA
-   * - fs, 27 C, 1.8 V
+   * - fs, 27 C, 1.8 V, res and cap typical
      - 0.004%
-     - 0.862% (0.867%)
+     - 0.857% (0.862%)
      - 9.89 uA
-   * - ff, -40 C, 1.98 V
+   * - ff, -40 C, 1.98 V, res and cap low
      - 0.006%
-     - 0.855% (0.860%)
-     - 9.81 uA
-   * - ss, 105 C, 1.98 V
+     - 0.806% (0.811%)
+     - 11.49 uA
+   * - ss, 105 C, 1.98 V, res and cap high
      - 0.005%
-     - 0.840% (0.845%)
-     - 9.96 uA
+     - 0.865% (0.869%)
+     - 8.76 uA
 
-The trim record (``make model-trim`` on 2026-12-26 at commit 8b50181, model
+The trim record (``make model-trim`` on 2026-12-26 at commit 45731fd, model
 at tt) shows that R1 alone is a poor trim: codes from -8 to +8 (R1 scaled
 by 0.92 to 1.08) move the output only from 10.33 to 9.50 uA, because R1
 sets the PTAT half alone, and each step away from code -1 costs about 0.11
-points of drift (1.57% at code -8, 1.74% at code +8). A production trim
+points of drift (1.57% at code -8, 1.73% at code +8). A production trim
 should scale R1 and R2 together, or the sinks' ratio, so that the balance
 of the two terms is kept.
 
@@ -509,7 +522,8 @@ is about three sigma of the offset and copy mismatch above the nominal
 
 ``make crossings`` runs each block's shortest testbench once at the crossings
 of the specification's ranges, with the rows that apply to it. It is not part
-of CI. Its results are below (``make crossings`` on 2026-12-25 at commit 269cafa, the same circuit and layout as the sign-off run).
+of CI. Its results are below (``make crossings`` on 2026-12-26 at commit
+45731fd, the circuit and layout of section 4).
 
 The table below gives, for each crossing, the core's current into the
 reference diode (core), the output current over the compliance range (dc),
@@ -517,7 +531,8 @@ the wake-up (wakeup), the amplifier's tail margin and offset slope (amp),
 the start-up block's settling after release (startup_block, tset less the
 10 us release time) and the sinks' supply sensitivity to 100 kHz
 (sinks_block). Every figure comes from the extracted core with the start-up
-block and the sinks from their schematics, and every row that applies is
+block and the sinks from their schematics. Every row judged at these six
+crossings (core_current, iout, wakeup, amp_tail and amp_offset_supply) is
 met.
 
 .. list-table::
@@ -533,52 +548,141 @@ met.
      - sinks_block (dB)
    * - ss, -40 C, 1.62 V, res and cap low
      - 11.57
-     - 11.56 to 11.58
-     - 3.06
-     - 0.30, 0.013
-     - 3.8
+     - 11.56 to 11.59
+     - 3.25
+     - 0.30, 0.022
+     - 2.9
      - -48.1
    * - ff, 105 C, 1.62 V, res and cap high
      - 8.54
-     - 8.52 to 8.56
-     - 8.42
-     - 0.82, 0.006
-     - 9.3
+     - 8.53 to 8.56
+     - 3.65
+     - 0.82, 0.010
+     - 4.4
      - -50.4
-   * - sf, 27 C, 1.8 V
+   * - sf, 27 C, 1.8 V, res and cap typical
      - 9.86
      - 9.85 to 9.88
-     - 2.98
-     - 0.60, 0.010
-     - 3.3
+     - 3.34
+     - 0.60, 0.017
+     - 2.5
      - -48.9
-   * - fs, 27 C, 1.8 V
+   * - fs, 27 C, 1.8 V, res and cap typical
      - 9.88
      - 9.87 to 9.90
-     - 5.38
-     - 0.85, 0.006
-     - 6.1
-     - -50.8
-   * - ff, -40 C, 1.98 V
-     - 9.72
-     - 9.71 to 9.77
-     - 2.59
-     - 0.83, 0.011
+     - 3.19
+     - 0.85, 0.010
      - 2.2
+     - -50.8
+   * - ff, -40 C, 1.98 V, res and cap low
+     - 11.38
+     - 11.37 to 11.42
+     - 3.23
+     - 0.81, 0.021
+     - not read (below)
      - -45.3
-   * - ss, 105 C, 1.98 V
-     - 9.87
-     - 9.85 to 9.88
-     - 9.58
-     - 1.00, 0.005
-     - 9.4
+   * - ss, 105 C, 1.98 V, res and cap high
+     - 8.68
+     - 8.67 to 8.69
+     - 3.46
+     - 1.02, 0.008
+     - 3.3
      - -53.8
 
-The wake-up at ss, 105 C and 1.98 V, 9.58 us against 10 us, has the least
-margin of any figure here. The slow, hot corner with high supply is not one
-of the locked corners, so it is named here for the integrator.
+The start-up block's testbench at ff, -40 C and 1.98 V with low resistors and
+capacitors prints 20.0 us, which is not a settling time: under the
+trapezoidal rule its reference current alternates by 2% from one time step
+to the next through the whole run. The same run with gear integration, made
+by hand outside ``make crossings``, settles 3.1 us after release. The
+start-up block's figures are printed, not judged. The wake-up of the whole
+macro at that crossing is 3.23 us.
 
-8.4 Planted faults
+8.4 Ends of the supply and temperature ranges
+---------------------------------------------
+
+The configuration signoff/okabias_ends.toml judges the supply sensitivity
+and the wake-up at -40 and 105 C and at 1.62 and 1.98 V, with the same
+limits and testbenches as section 4. The supply rows run at tt, at ss and
+ff with the passives that section 4 pairs with them, and with the passives
+crossed (ss with low, ff with high resistors and capacitors). The wake-up
+runs at tt, ss and ff with their own passives. CI runs this configuration
+with the others. Its results are below (``signoff run
+signoff/okabias_ends.toml`` in the CI run of a clean clone at commit
+45731fd, extracted core), and every case is met.
+
+The table below gives the supply sensitivity to 100 kHz and its peak to
+100 MHz, in dB, each the worst of the eight outputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Process and passives
+     - -40 C, 1.62 V
+     - -40 C, 1.98 V
+     - 105 C, 1.62 V
+     - 105 C, 1.98 V
+   * - tt, res and cap typical
+     - -34.4 / -14.0
+     - -33.7 / -12.9
+     - -35.8 / -15.9
+     - -35.6 / -14.7
+   * - ss, res and cap high
+     - -34.0 / -12.8
+     - -33.6 / -11.8
+     - -33.6 / -14.7
+     - -33.5 / -13.6
+   * - ff, res and cap low
+     - -34.6 / -15.6
+     - -33.6 / -14.5
+     - -37.5 / -17.4
+     - -37.1 / -16.2
+   * - ss, res and cap low
+     - -35.9 / -14.3
+     - -35.8 / -13.8
+     - -40.2 / -16.7
+     - -40.1 / -15.7
+   * - ff, res and cap high
+     - -33.0 / -13.1
+     - -31.9 / -11.9
+     - -32.3 / -15.2
+     - -31.9 / -13.9
+
+The table below gives the wake-up in us, the latest of the eight outputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Process and passives
+     - -40 C, 1.62 V
+     - -40 C, 1.98 V
+     - 105 C, 1.62 V
+     - 105 C, 1.98 V
+   * - tt, res and cap typical
+     - 3.53
+     - 3.87
+     - 5.42
+     - 2.86
+   * - ss, res and cap high
+     - 4.27
+     - 4.50
+     - 6.15
+     - 3.46
+   * - ff, res and cap low
+     - 2.89
+     - 3.23
+     - 5.05
+     - 2.34
+
+The largest sensitivity to 100 MHz lies at 100 MHz itself in 18 of the 20
+cases, and near the loop's crossover (4.0 and 4.5 MHz) at ss with low
+resistors and capacitors at -40 C. It is highest cold at 1.98 V. The figure
+to 100 kHz is highest with high resistors and capacitors on fast devices,
+and the wake-up is longest hot at 1.62 V, where BIASF still settles through
+its filter after the bypass opens (section 3.4).
+
+8.5 Planted faults
 ------------------
 
 Each planted fault is a patch in tests/faults applied to a copy of the
@@ -612,7 +716,7 @@ project by ``signoff run``, and each must fail the check it names.
      - LVS of okabias_core
      - caught: LVS of okabias_core fails
 
-8.5 Design review
+8.6 Design review
 -----------------
 
 The faults found by reviews and by the design's own runs, with their tests

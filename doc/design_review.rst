@@ -40,25 +40,25 @@ The first review reported these faults.
      - high
      - The start-up judges pnp conduction instead: VA against a replica pnp fed with about 1/30 of the branch current (the plan had 1/20; the smaller feed keeps the block under 1 uA at ff_hot).
      - startup, case held low current (VG held for 4 to 6 uA, released at 1 us); wakeup_mismatch (wakeup with 30 samples at ss_cold)
-     - Met: the held case settles at every corner. wakeup_mismatch met in all 30 samples at ss_cold, 3.79 to 4.18 us. A low-current state that the comparator sees but the kick could not end was found later and is closed (section 4).
+     - Met: the held case settles at every corner. wakeup_mismatch met in all 30 samples at ss_cold, 3.96 to 4.50 us. A low-current state that the comparator sees but the kick could not end was found later and is closed (section 4).
    * - 2
      - A start-up that turns itself off lets the core fall back on a slow ramp at ss_cold, and after release VG = VDD is also a DC solution, so benches built on .op are ambiguous.
      - high
      - The start-up stays armed and acts at DC outside power-down. Its hysteresis was later removed (Okabias failures, section 4.10).
      - startup cases at every corner (slow ramp, dwell at 1.2 V, 1 us ramp, 20 ns PD pulse during the kick, dip to 1.1 V); dc compares its .op with a settled power-up transient
-     - Met: every case settles at tt, ss_cold and ff_hot. The dc operating point agrees with the settled transient within 0.5% at every corner point and in all 60 mismatch runs; one of them (ss_cold sample 27) still needed the transient fallback and agreed.
+     - Met: every case settles at tt, ss_cold and ff_hot. The dc operating point agrees with the settled transient within 0.5% at every corner point and in all 60 mismatch runs; four of them (ss_cold samples 4, 5, 14 and 15) still needed the transient fallback and agreed.
    * - 3
      - A VCAS filter outside the wake-up bypass leaves the cascodes off 10 us after release at every corner.
      - high
      - No series resistor on VGN or VCAS. Both are decoupled by MIM at their diodes, now with a corner near 0.8 MHz, and no bypass is built.
      - wakeup from the power-down state with no .ic, printing VGN and VCAS 1 us after release
-     - Met: 3.96 us (ss_cold), 5.06 us (tt), 5.99 us (ff_hot). One microsecond after release VGN stands at 0 to 23% and VCAS at 0 to 35% of their final values.
+     - Met: 4.27 us (ss_cold), 3.32 us (tt), 2.34 us (ff_hot). One microsecond after release VGN stands at 0 to 37% and VCAS at 0 to 57% of their final values.
    * - 4
      - With the amplifier inside the core and VG a single net, the loop has no break point and the stability row cannot be measured.
      - high
      - okabias_core has separate pins VGA and VG, joined at the top level.
      - loop at every corner, printing phase margin, crossover and low-frequency phase
-     - Met: phase margin 51.2 (ff_hot) to 52.1 degrees (ss_cold) with the extracted core, crossover 1.20 to 1.68 MHz.
+     - Met: phase margin 70.6 (ss_cold) to 72.7 degrees (tt) with the extracted core, crossover 1.28 to 2.03 MHz.
    * - 5
      - Supply rejection had no budget: a VSS-referred output stage leaves every PMOS source exposed above crossover, and offset that moves with VDD reaches the output.
      - high
@@ -76,7 +76,7 @@ The first review reported these faults.
      - medium
      - pnp_05v5_W3p40L3p40, one unit segment for R1 and R2, R2/R1 chosen for the least drift, a 0.9% curvature budget.
      - tempco at tt; the model's block benches and its sag test (model testbench, least drift over the ratio R2/R1; a test on a synthetic bowed core)
-     - Met: drift 0.86% at tt. The model's block benches give body tc1 = 507 ppm/K and tc2 = 1.22 ppm/K^2 with heads 10% of a segment, and a least drift of 0.77 to 0.79% at R2/R1 = 13.04 to 13.12 over the three corners, so R2/R1 = 13 sits within 0.07 points of the curvature floor.
+     - Met: drift 0.85% at tt. The model's block benches give body tc1 = 507 ppm/K and tc2 = 1.22 ppm/K^2 with heads 10% of a segment, and a least drift of 0.77 to 0.79% at R2/R1 = 13.04 to 13.11 over the three corners, so R2/R1 = 13 sits within 0.07 points of the curvature floor.
    * - 8
      - A filter resistor on the sink bias adds gm times its own noise, and the amplifier needs about 12 uA for 15 nV/rtHz.
      - medium
@@ -88,13 +88,13 @@ The first review reported these faults.
      - medium
      - Offset sigma 0.7 mV (240 um2 lvt pair), PMOS copy sigma 0.7% (120 um2).
      - iout_mismatch (dc with 30 samples at ss_cold and ff_hot)
-     - Met: all 60 samples lie within 7 to 13 uA (7.93 to 9.59 uA at ss_cold, 10.49 to 12.41 uA at ff_hot). The budget did not hold: the model's mismatch benches give an offset sigma of 1.9 to 2.1 mV at the taps against 0.7 mV budgeted for the input pair alone, and a copy sigma of MPR against MPA of 1.0 to 1.6%, and the 200-sample run has one output over 13 uA at ff_hot (listed).
+     - Met: all 60 samples lie within 7 to 13 uA (8.09 to 9.51 uA at ss_cold, 10.55 to 12.12 uA at ff_hot). The budget did not hold: the model's mismatch benches give an offset sigma of 1.3 to 1.5 mV at the taps against 0.7 mV budgeted for the input pair alone, and a copy sigma of MPR against MPA of 1.0 to 1.6%, and the 200-sample run has one output over 13 uA at ff_hot (listed).
    * - 10
      - Narrow R2 tap dividers mismatch by about 0.4%, which is 2.7% sigma at the output.
      - medium
      - Tap halves 1.41 um wide in a common-centroid row; R1 set for 9.8 to 10 uA at tt.
      - iout_mismatch as in 9; match0 to match7 (30 samples at tt); the model's 3-sigma output
-     - Met: matching sigma 0.29 to 0.51% of the mean at tt. The tap shares mismatch by 0.09% sigma, 0.7% of output each, and the model's 3-sigma output is 14.4 to 15.6%, mostly from the amplifier's offset (Okabias datasheet, section 7.3).
+     - Met: matching sigma 0.32 to 0.48% of the mean at tt. The tap shares mismatch by 0.09% sigma, 0.7% of output each, and the model's 3-sigma output is 11.3 to 12.6%, mostly from the amplifier's offset (Okabias datasheet, section 7.3).
    * - 11
      - The R2 taps put about 6.3 pA/rtHz into the core current at 10 kHz, and an unfiltered sink bias passes it on, so the noise stretch row cannot be met without a filter near 300 Hz.
      - medium
@@ -106,7 +106,7 @@ The first review reported these faults.
      - medium
      - tempco prints the largest absolute departure and sweeps in 1 C steps.
      - tempco; known-answer tests of the drift measurement in tests/test_figures.py
-     - Met: 0.86% at tt; the drift tests pass.
+     - Met: 0.85% at tt; the drift tests pass.
 
 3. Second review
 ================
@@ -134,13 +134,13 @@ The second reading reported these cases.
      - high
      - loop keeps the loop closed at DC and combines voltage and current injection between VGA and VG (Middlebrook).
      - loop at every corner; loop_plain repeats the plain break for comparison
-     - Met: 51.2 (ff_hot) to 52.1 degrees (ss_cold) with the extracted core. At tt, loop_plain read 82.1 degrees against 63.7 from double injection on the schematic (make blocks, first landing).
+     - Met: 70.6 (ss_cold) to 72.7 degrees (tt) with the extracted core. At tt, loop_plain read 82.1 degrees against 63.7 from double injection on the schematic (make blocks, first landing).
    * - S3
      - A VG-to-VDD capacitor with a VSS-referred first stage and an NMOS output stage holds VG to VSS up to the second pole, which fails supply rejection near 1 MHz.
      - high
      - The capacitor option was never built: a folded first stage referred to VDD drives a PMOS output stage, with the Miller capacitor from its gate to VG.
      - psrr at every corner
-     - Met: -32.5 dB or less below 100 kHz and -10.6 dB or less to 100 MHz with the extracted core.
+     - Met: -34.0 dB or less below 100 kHz and -12.8 dB or less to 100 MHz at the three corners with the extracted core, and -31.9 and -11.8 dB at worst at the range ends (signoff/okabias_ends.toml).
    * - S4
      - A diode-connected pfet_01v8 load on 1.62 V holds the pins near 0.3 V at ss_cold, under the 0.5 V compliance floor, so benches there judge a sink out of saturation.
      - medium
@@ -151,7 +151,7 @@ The second reading reported these cases.
 4. Found in the sign-off runs
 =============================
 
-The design's own runs found this fault after both reviews.
+The design's own runs found these faults after both reviews.
 
 .. list-table::
    :header-rows: 1
@@ -168,7 +168,19 @@ The design's own runs found this fault after both reviews.
      - high
      - The cause is the PMOS copies' mismatch in weak inversion, not the amplifier's offset alone. While KICK is high, XMNJ injects one eighth of MPA's current into TAPA, so the amplifier lowers VG with its own gain, and the comparator's hysteresis is removed (Okabias failures, sections 3.8 and 4.10).
      - iout_mismatch (30 samples at ss_cold and ff_hot, operating point against settled transient); equilibria with 30 samples at tt, ss_cold and ff_hot (rows one_point_down and one_point_up)
-     - Met: iout_mismatch holds in all 60 runs (7.93 to 12.41 uA), and the equilibria testbench finds exactly one DC solution each way in all 90 samples (30 at each of tt, ss_cold and ff_hot). The 200-sample run is in the Okabias datasheet, section 8.2.
+     - Met: iout_mismatch holds in all 60 runs (8.09 to 12.12 uA), and the equilibria testbench finds exactly one DC solution each way in all 90 samples (30 at each of tt, ss_cold and ff_hot). The 200-sample run is in the Okabias datasheet, section 8.2.
+   * - R2
+     - VSS wiring on VG, VGA, BIASF: supply peak -7.5 dB, -29.4 dB to 100 kHz, at range ends.
+     - high
+     - Output stage at 13 uA, XCF 3.4 pF (Okabias failures, 3.12).
+     - okabias_ends psrr
+     - Met: -11.8 and -31.9 dB, worst of 20.
+   * - R3
+     - Wake-up 10.31 us (ss, high passives, 105 C, 1.98 V): bypass XMFD near threshold.
+     - high
+     - XMFD W=4.2 (Okabias failures, 3.13).
+     - okabias_ends wakeup
+     - Met: 6.15 us, worst of 12.
 
 5. Review of the start-up shift
 ===============================
@@ -220,13 +232,13 @@ The review reported these faults.
      - low
      - None proposed before the case is run. If it fails, stretch short PD pulses in the buffer so that PDH always reaches VDD.
      - A startup case with 20 and 50 ns PD pulses at the settled operating point at ss_cold and ff_hot, printing the time to 1% after the pulse (at most 10 us) and the peak output.
-     - Met: the pulse testbench applies 20 ns and 50 ns pulses at the operating point, and every output is back within 1% in at most 7.31 us (row pulse_recovery, every corner).
+     - Met: the pulse testbench applies 20 ns and 50 ns pulses at the operating point, and every output is back within 1% in at most 5.80 us (row pulse_recovery, every corner).
    * - 17
      - KICK now runs from okabias_startup into the drawn core, but its wire-load estimate is still the 3 fF inside okabias_startup. XMNJ's gate (about 14 fF) and the route between the blocks add a third to a half to KICK's capacitance, so with 0.16 uA of pull-up at ss_cold KICK re-arms after a collapse that much slower than the 0.5 us that the start-up's sizing assumes.
      - low
      - Add a wire-load estimate for the route on KICK and recheck the rise time.
      - wakeup at ss_cold printing KICK's rise to VDD/2 after release.
-     - Met: KICK's route inside the core is now extracted with the core. Wake-up takes 3.96 us at ss_cold and KICK rises past VDD/2 about 0.2 us after release there (hand run of the wakeup deck with KICK saved).
+     - Met: KICK's route inside the core is now extracted with the core. Wake-up takes 4.27 us at ss_cold and KICK rises past VDD/2 about 0.2 us after release there (hand run of the wakeup deck with KICK saved, at commit 45731fd).
 
 The same reading found these sound. With KICK high the shift at TAPA is one
 sixteenth of VA, which beats three sigma of the amplifier's offset above
@@ -284,7 +296,7 @@ from the runs named in section 7.
      - high
      - Each deck runs its own power-up transient, and both posts fail unless every output's final current lies within 7 to 13 uA and within 1% of that settled value.
      - wakeup at every corner and idd at tt; known-answer tests of a flat 20 pA record and of a wake into 1.8 uA, both of which must fail
-     - Met: wakeup passes at every corner and idd at tt (wake-up 3.96 to 5.99 us, and every output's final current within 1% of the settled power-up), and the known-answer tests of the flat record and of the wake into 1.8 uA fail as they must.
+     - Met: wakeup passes at every corner and idd at tt (wake-up 2.34 to 4.27 us, and every output's final current within 1% of the settled power-up), and the known-answer tests of the flat record and of the wake into 1.8 uA fail as they must.
    * - L3
      - Power-down left nodes off the rails (VBK at 2.39 V and SP6 at 2.43 V at ff_hot, VE near 0.2 V, BF1 at -0.53 V, HYS, KICK and ZN near -0.4 V), with 2.64 V across XMSK's gate at ff, -40 C and 1.98 V.
      - high
@@ -296,13 +308,13 @@ from the runs named in section 7.
      - medium
      - The amp testbench runs a settled power-up at the corner supply, at 1.62 V and at 1.98 V, and its post fails unless each operating point agrees with it (outputs within 1%, taps within 0.1 mV).
      - amp at ss_cold and ff_hot (rows amp_tail and amp_offset_supply)
-     - Met: every operating point agrees with its settled power-up at ss_cold and ff_hot; tail margin 0.33 V at ss_cold, offset slope 0.0075 to 0.0089 mV/V.
+     - Met: every operating point agrees with its settled power-up at ss_cold and ff_hot; tail margin 0.33 V at ss_cold, offset slope 0.0126 to 0.0145 mV/V.
    * - L5
      - At tt, 2 of 30 mismatch samples of the dc testbench stopped without a solution in the compliance sweep.
      - medium
      - The fallback operating point saw a supply of 0 V, and a dc sweep re-solved its first point into a false state. The supply is a flat pwl with a ramp set by alter, and the compliance range is a slow ramp inside the settled transient (Okabias failures, sections 5.5 and 5.6).
      - dc at every corner point and with 30 samples at ss_cold and ff_hot
-     - Met: no dc run stopped, at any corner point or in any of the 60 mismatch runs. One run (ss_cold sample 27) still needed the transient fallback and agreed with its settled transient within 0.5%.
+     - Met: no dc run stopped, at any corner point or in any of the 60 mismatch runs. Four runs (ss_cold samples 4, 5, 14 and 15) still needed the transient fallback and agreed with their settled transients within 0.5%.
    * - L6
      - The wakeup and startup testbenches' operating points needed ngspice's transient fallback, which hints at nodes that float in power-down.
      - low
@@ -310,7 +322,7 @@ from the runs named in section 7.
      - pd (rails), and the run logs of wakeup and startup, which are searched for the fallback
      - Met: no node floats in power-down (L3), and none of the wakeup and startup runs of the sign-off run needs the transient fallback. The datasheet (section 3.3) lists the nodes held in power-down.
    * - L7
-     - Supply sensitivity to 100 MHz is set by the charge that the pin capacitance passes, and nothing stated that capacitance.
+     - Nothing stated the output pins' capacitance. The supply sensitivity has a maximum near the core loop's crossover, at a few megahertz, and rises again toward 100 MHz.
      - low
      - The pin testbench prints the capacitance into IOUT0 at 10 and 100 MHz, and the datasheet states it.
      - pin at every corner
@@ -319,10 +331,9 @@ from the runs named in section 7.
 7. Runs
 =======
 
-Unless a row names another run, a state above comes from the sign-off run
-at commit 8b50181 on 2026-12-26, whose figures other than the model's are
-those of the CI runs of clean clones at commits 269cafa and cc42c04
-(``signoff run signoff/okabias.toml`` and ``signoff run
-signoff/okabias_core.toml``), with the extracted core and the start-up
-block, the sinks and the PD driver from their schematics. The 200-sample
-runs are those of ``make mismatch200`` (Okabias datasheet, section 8.2).
+Unless a row names another run, a state above comes from the CI run of a
+clean clone at commit 45731fd on 2026-12-26 (``signoff run`` on
+signoff/okabias.toml, signoff/okabias_core.toml and
+signoff/okabias_ends.toml), with the extracted core and the start-up block,
+the sinks and the PD driver from their schematics. The 200-sample runs are
+those of ``make mismatch200`` (Okabias datasheet, section 8.2).

@@ -239,6 +239,56 @@ sigma of the amplifier's offset and the PMOS copies' mismatch above it
 or larger PMOS copies would narrow the spread, at the cost of area and of the
 loop's crossover.
 
+3.12 Supply peak near the crossover at the cold ends (extracted core)
+---------------------------------------------------------------------
+
+With the extracted core, the supply sensitivity peaked at -7.47 dB near
+2.8 MHz at ss with low resistors and capacitors, -40 C and 1.98 V, and
+missed -10 dB in five of twenty cases at the ends of the supply and
+temperature ranges, all at -40 C. The phase margin there was 39 deg. The
+locked corners had not run fast or typical devices cold at 1.98 V, nor the
+passives crossed. Deleting groups of capacitors from the extracted netlist
+found the cause. The 50 fF from VG, VGA and CZ to VSS alone moved the peak
+to -13.6 dB, while deleting the 490 fF from VG and VGA to VDD changed it by
+under 0.1 dB. Near the crossover the output stage's conductance sets VG's
+impedance, so current through capacitance to VSS pulls VG off VDD. Tried
+first:
+
+- VGA drawn without its VDD underlay, so its wiring looked at the
+  substrate: -6.8 dB. VG and VGA both without it: -6.2 dB.
+- The bias filter's resistance divided by three: -7.3 dB, and -27.3 dB to
+  100 kHz.
+
+XMP6 and XMN7 now run at 13 uA, twice the first current, with XMPL
+unchanged. The peak at the same case is -13.8 dB.
+
+The figure to 100 kHz, -29.4 dB at ff with high resistors and capacitors,
+105 C and 1.98 V, came mostly through BIASF's 17 fF of wiring to VSS:
+deleting that capacitor alone gave -32.1 dB. Doubling the filter's
+resistance gave -29.0 dB. XCF is now doubled to 3.4 pF, which gives -31.9 dB
+at the worst case.
+
+The attempts other than the underlay were simulated on the extracted netlist
+with the devices resized in place. The final figures come from the redrawn
+core (``signoff sim signoff/okabias_ends.toml psrr wakeup``).
+
+3.13 Wake-up late at ss, 105 C and 1.98 V with high passives
+------------------------------------------------------------
+
+The wake-up took 10.31 us at ss with high resistors and capacitors, 105 C
+and 1.98 V. The crossings had run that case with typical passives (9.58
+us). The bypass XMFD, at W=0.42 L=1, sat about 1 V above VSS with its gate
+at ZN, so body effect left it near threshold. BIASF lagged VG by 70 to 100
+mV while the bypass was on and was left 56 mV above VG when ZN fell, and it
+then settled through the filter with a time constant of about 3.5 us. With
+XCF doubled for the supply row of section 3.12 the time constant doubled and
+the wake-up grew to 13.0 us. A weaker XMZD, which lets ZN fall later, gave
+12.4 us. Both figures come from the extracted netlist with the devices
+resized in place. XMFD is now W=4.2, and the same case wakes in 3.46 us on
+the redrawn core. The
+slowest end is now ss, 105 C, 1.62 V at 6.15 us, where BIASF is left about
+25 mV above VG.
+
 4. Start-up block
 =================
 
@@ -446,6 +496,25 @@ signoff/okabias.toml noise --corner tt``). After an analysis ngspice leaves
 the integrated-noise plot current, so the testbench now selects the plot
 before it (``setplot previous``), and doc/plots.py stops if the spectrum
 has fewer than two frequencies or misses 10 kHz.
+
+5.13 Trapezoidal ringing in the start-up block testbench (open)
+---------------------------------------------------------------
+
+At ff, -40 C and 1.98 V with low resistors and capacitors, the start-up
+block's testbench reads its settling as 20.0 us after release, because its
+reference current alternates by 2% from one 20 ns step to the next through
+the whole run. The same deck with gear integration settles 3.1 us after
+release, so the ringing is numerical. The testbench's figures are printed
+by ``make crossings`` and judged by no row, and it still integrates with the
+trapezoidal rule.
+
+5.14 Model record killed for memory
+-----------------------------------
+
+``make model-crossings`` gives signoff every core, so it runs up to seven
+model testbenches at once. Run beside a 200-sample run and a CI run, two of
+them stopped when the kernel killed their mismatch decks of the amplifier,
+which take about 2.9 GB each. With ``-j 2`` the record completed.
 
 6. Layout
 =========
