@@ -402,7 +402,7 @@ The amplifier's offset sigma is about twice the 0.7 mV that the plan
 budgeted for its input pair alone, and the PMOS copies mismatch by 1.2 to
 1.3% against a budget of 0.7%, because the sources run in weak inversion.
 Together they set the spread at the extremes, which the 200-sample run of
-section 8.2 shows at the 13 uA limit.
+section 8.2 puts at 7.68 to 12.75 uA.
 
 The noise at 10 kHz at tt is 23.2 pA/rtHz from the amplifier, 6.9 from the
 sinks, 5.1 from each R2, 3.6 from MPB, 2.3 from MPR, 1.3 from MPA and R1
@@ -480,16 +480,16 @@ ff_hot, the rows over temperature and supply at -40, 27 and 105 C and at
 1.62 and 1.98 V at each corner. The rows with mismatch use fixed seeds: 30
 samples at tt for matching, 30 at ss_cold and ff_hot for the output current,
 30 at ss_cold for the wake-up, and 30 at each of the three corners for the
-count of DC solutions of the closed loop (equilibria testbench).
+count of DC solutions of the closed loop (equilibria testbench). The supply
+and wake-up rows are judged again at the ends of the supply and temperature
+ranges at every corner (section 8.4).
 
 8.2 Mismatch with 200 samples
 -----------------------------
 
 ``make mismatch200`` runs the dc and equilibria testbenches with 200 samples
 each at ss_cold and ff_hot. It is not part of CI. Its results are below
-(run of 2026-12-25 with the circuit of the sign-off run and the first drawn
-core, before its routing was shielded; routing capacitance does not move a
-DC figure, and the operating-point checks compare DC points).
+(``make mismatch200`` on 2026-12-26 at commit 45731fd, extracted core).
 
 The table below gives the results, failures included.
 
@@ -504,18 +504,20 @@ The table below gives the results, failures included.
      - exactly 1 each way in all 200
      - exactly 1 each way in all 200
    * - dc: each output, 0.5 V to VDD
-     - 7.38 to 10.32 uA in 197 runs; 3 runs stopped (below)
-     - 9.93 to 12.41 uA in 199 runs; sample 48 reaches 13.44 uA, over the 13 uA limit
+     - 7.68 to 9.79 uA in 199 runs; 1 run stopped (below)
+     - 10.20 to 12.75 uA in all 200 runs
    * - dc: operating point against the settled transient
-     - 197 within 0.5%; samples 25, 74 and 150 off by 2.5%, 41% and 0.6%
+     - 199 within 0.5%; sample 87 off by 2.4% on IOUT2
      - all 200 within 0.5%
 
-In the three runs at ss_cold that stopped, Newton's method failed and
-ngspice's transient fallback gave the operating point, while the settled
-power-up transients and the compliance ramps of the same runs lie from 8.1
-to 9.2 uA (Okabias failures, section 5.8). The output above 13 uA at ff_hot
-is about three sigma of the offset and copy mismatch above the nominal
-11.4 uA, and stays listed (Okabias failures, section 3.11).
+Newton's method failed in 13 of the runs at ss_cold, and ngspice's
+transient fallback gave their operating points. Twelve of them agree with
+their settled power-up transients within 0.5%. In sample 87 the fallback
+left IOUT2 at 8.25 uA against 8.46 uA in the settled transient, so the dc
+testbench stopped at its check, and that run stays listed (Okabias failures,
+section 5.8). Every output at ff_hot stays under the 13 uA limit. With the
+doubled output stage the model's offset sigma at the taps is about 1.4 mV,
+against 2.0 mV before (section 7.3).
 
 8.3 Crossings
 -------------
@@ -736,11 +738,9 @@ pending list with its reason.
 - Output noise at 10 kHz is 20.7 to 32.1 pA/rtHz against the stretch goal of
   5 pA/rtHz. The amplifier's current sources dominate, so its redesign comes
   after the specification is built.
-- In the 200-sample run outside CI, one output at ff_hot reaches 13.44 uA
-  against 13 uA, and three runs at ss_cold stopped at the operating-point
-  check. The model puts most of the spread on the amplifier's offset
-  (section 7.3), so a lower offset sigma is the fix to try; none is tried
-  yet.
+- In the 200-sample run outside CI, one run at ss_cold (sample 87) stopped
+  at the operating-point check after ngspice's transient fallback. Every
+  other output lies within 7 to 13 uA (section 8.2).
 - The core-current row of the drawn core stays open until the start-up block
   is drawn, because signoff judges it with the start-up's schematic. Its
   figures are inside the limits.

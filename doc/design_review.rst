@@ -88,7 +88,7 @@ The first review reported these faults.
      - medium
      - Offset sigma 0.7 mV (240 um2 lvt pair), PMOS copy sigma 0.7% (120 um2).
      - iout_mismatch (dc with 30 samples at ss_cold and ff_hot)
-     - Met: all 60 samples lie within 7 to 13 uA (8.09 to 9.51 uA at ss_cold, 10.55 to 12.12 uA at ff_hot). The budget did not hold: the model's mismatch benches give an offset sigma of 1.3 to 1.5 mV at the taps against 0.7 mV budgeted for the input pair alone, and a copy sigma of MPR against MPA of 1.0 to 1.6%, and the 200-sample run has one output over 13 uA at ff_hot (listed).
+     - Met: all 60 samples lie within 7 to 13 uA (8.09 to 9.51 uA at ss_cold, 10.55 to 12.12 uA at ff_hot). The budget did not hold: the model's mismatch benches give an offset sigma of 1.3 to 1.5 mV at the taps against 0.7 mV budgeted for the input pair alone, and a copy sigma of MPR against MPA of 1.0 to 1.6%, and in the 200-sample run every output that was measured lies within 7 to 13 uA, while one run at ss_cold stopped at its operating-point check (listed).
    * - 10
      - Narrow R2 tap dividers mismatch by about 0.4%, which is 2.7% sigma at the output.
      - medium
@@ -214,7 +214,7 @@ The review reported these faults.
      - medium
      - Bring the comparator's offset near 5 mV with four times the area in its pair and mirror, with the tail copy sized so that the kick still releases in time (Okabias failures, section 4.9), or restore a hysteresis that releases at two to three replica currents and re-arms at one.
      - A comparator testbench with 30 samples at ss_cold printing its input offset, and equilibria with 30 samples at ss_cold and at ff, -40 C, 1.98 V printing the tap difference at the kick's release, with their ratio printed as a margin in sigma.
-     - Open. No second state was found: one DC solution each way in all 90 samples of equilibria in the sign-off run and in all 400 of make mismatch200, and the 60 dc runs with mismatch lie from 7.93 to 12.41 uA. The comparator's own offset was not measured and its margin in sigma is not printed.
+     - Open. No second state was found: one DC solution each way in all 90 samples of equilibria in the sign-off run and in all 400 of make mismatch200, and the 60 dc runs with mismatch lie from 8.09 to 12.12 uA. The comparator's own offset was not measured and its margin in sigma is not printed.
    * - 14
      - The shift closes a fast loop of its own. Current into TAPA lifts VA by about 20 mV near the release at -40 C, so QA looks three times larger to the comparator, which partly releases on its own shift. The loop through the comparator (gain near 300), XMNS against the 0.16 uA pull-up (near 300) and XMNJ into TAPA and VA (near 0.2) has a gain of about ten thousand, two poles in the tens of kilohertz at SENSE and KICK and a third of a few megahertz at TAPA through XMI2's gate. By this estimate it has no phase margin, so KICK can hunt, and switch XMNKV's 4 to 6 uA on VG with it, wherever the core lingers near the release, on a slow ramp, in the dwell at 1.2 V or in the state of finding 13.
      - medium

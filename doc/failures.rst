@@ -228,8 +228,8 @@ while JN sat at VDD. With the shielded routing of section 6.2 it is 2.09 V,
 at XMZS on entry (PDH against ZN). Every node is now within 50 mV of a rail
 in power-down, but the row pd_oxide (at most 1.98 V) stays unmet and listed.
 
-3.11 Output above 13 uA in 1 of 200 samples at ff_hot (open)
--------------------------------------------------------------
+3.11 Output above 13 uA in 1 of 200 samples at ff_hot
+------------------------------------------------------
 
 The 200-sample run of the dc testbench (make mismatch200) puts ff_hot
 sample 48 at 13.44 uA, against 9.93 to 12.41 uA in the other 199 and in the
@@ -238,6 +238,12 @@ sigma of the amplifier's offset and the PMOS copies' mismatch above it
 (finding 9 of the design review). No fix is tried yet: a larger input pair
 or larger PMOS copies would narrow the spread, at the cost of area and of the
 loop's crossover.
+
+With the output stage doubled for the supply rows (section 3.12), the
+model's mismatch benches give an offset sigma at the taps of about 1.4 mV
+against 2.0 mV before, which points at XMP6 and XMN7 as a large part of the
+offset. The 200-sample run at commit 45731fd puts every ff_hot output within
+10.20 to 12.75 uA.
 
 3.12 Supply peak near the crossover at the cold ends (extracted core)
 ---------------------------------------------------------------------
@@ -452,7 +458,9 @@ the last digit. Every simulation now sets rshunt=1e12, which adds 2 pA a
 node. It does not cure every case: in the 200-sample run at ss_cold, 11 runs
 still fell back, and 3 of them (samples 25, 74 and 150) disagreed with their
 settled transients by 2.5%, 41% and 0.6%, while the settled transients and
-the compliance ramps of the same runs lie from 8.1 to 9.2 uA.
+the compliance ramps of the same runs lie from 8.1 to 9.2 uA. In the
+200-sample run at commit 45731fd, 13 runs at ss_cold fell back and one of
+them (sample 87) disagreed by 2.4% (open).
 
 5.9 Start-up testbench took 18 minutes a corner
 -----------------------------------------------

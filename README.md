@@ -73,7 +73,7 @@ The model follows the transistors to 0.006% or better over -40 to 105 C at every
 
 The drawn core has its own configuration, signoff/okabias_core.toml: no DRC error in either deck, an LVS match and the planted layout fault caught, with its core-current row open until the start-up block is drawn.
 
-`make mismatch200` (200 mismatch samples of the dc and equilibria testbenches at ss_cold and ff_hot), `make crossings` (each block's shortest testbench at the crossings of the specification's ranges), `make model-crossings` (the model at tt and every crossing, 1 C steps) and `make model-trim` (output and drift against an R1 trim code) are not part of CI. Their results are in the datasheet, section 8. In the 200-sample run the closed loop has exactly one DC solution each way in all 400 samples. The dc testbench gives 7.38 to 10.32 uA at ss_cold in 197 runs and 9.93 to 12.41 uA at ff_hot in 199, with two kinds of failure: ff_hot sample 48 reaches 13.44 uA, over the 13 uA limit, and three runs at ss_cold stopped at the operating-point check after ngspice's transient fallback, while their settled transients lie from 8.1 to 9.2 uA. Both stand on the pending list. All six crossings meet their rows; the wake-up at ss, 105 C and 1.98 V (9.58 us) has the least margin. The model meets its 0.5% row at all seven corners of the model record.
+`make mismatch200` (200 mismatch samples of the dc and equilibria testbenches at ss_cold and ff_hot), `make crossings` (each block's shortest testbench at the crossings of the specification's ranges), `make model-crossings` (the model at tt and every crossing, 1 C steps) and `make model-trim` (output and drift against an R1 trim code) are not part of CI. Their results are in the datasheet, section 8. In the 200-sample run at commit 45731fd the closed loop has exactly one DC solution each way in all 400 samples. The dc testbench gives 7.68 to 9.79 uA at ss_cold in 199 runs and 10.20 to 12.75 uA at ff_hot in all 200. One run at ss_cold (sample 87) stopped at the operating-point check after ngspice's transient fallback, 2.4% off its settled transient, and stands on the pending list. Every row judged at the six crossings is met. At ff, -40 C and 1.98 V with low passives the start-up block's own testbench prints no true settling time, because of trapezoidal ringing (datasheet, section 8.3). The model meets its 0.5% row at all seven corners of the model record.
 
 ## 3. Tools
 
@@ -97,7 +97,7 @@ The tests set up the same environment, run the measurement tests, run `signoff r
 
     make test
 
-Both build the drawn core first (`make layout`, into build/layout), and both stop with an error message when ngspice, Magic, the kit under `PDK_ROOT` or `signoff` is missing. The two sign-off runs of section 2 took 26 minutes on 8 cores (2026-12-26, commit 8b50181), part of that time shared with a 4-core run of `make model-crossings`. The earlier CI run in a clean clone at commit cc42c04, before the model, used 128 CPU-minutes, and the model testbench adds four runs of about 4 CPU-minutes each, so CI needs a little over an hour on 2 cores.
+Both build the drawn core first (`make layout`, into build/layout), and both stop with an error message when ngspice, Magic, the kit under `PDK_ROOT` or `signoff` is missing. The CI run of section 2, in a clean clone at commit 45731fd, took 82 minutes on 8 cores and used 274 CPU-minutes, while a 200-sample run and the model records shared the machine. signoff/okabias_ends.toml took 4 of those minutes. The time on 2 cores was not measured.
 
 `make plots LABEL="..."` redraws the datasheet's curves and rewrites the tables of README and the datasheet from the sign-off run in build/signoff/okabias.
 
