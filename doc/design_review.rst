@@ -64,7 +64,7 @@ The first review reported these faults.
      - high
      - Crossover of 1 MHz or more, PMOS gates referred to VDD above it, offset moving under 0.86 mV/V, under 10 fF from VDD to VGN and VCAS.
      - psrr at every corner; amp_offset_supply row at ss_cold and ff_hot; crossover printed by loop
-     - Met with the extracted core after its routing was shielded (Okabias failures, section 6.2): -32.5 dB or less from DC to 100 kHz and -10.6 dB or less to 100 MHz; offset slope 0.0089 mV/V or less; crossover 1.20 to 1.68 MHz.
+     - Met with the extracted core after its routing was shielded and the output stage doubled (Okabias failures, sections 6.2 and 3.12): -34.0 dB or less from DC to 100 kHz and -12.8 dB or less to 100 MHz at the three corners, -31.9 and -11.8 dB at worst at the range ends; offset slope 0.0145 mV/V or less; crossover 1.28 to 2.03 MHz.
    * - 6
      - A pfet_01v8 input pair on the taps needs 1.03 to 1.10 V of VSG at ss, -40 C and 1.62 V, which leaves the tail in triode.
      - high

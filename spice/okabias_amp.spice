@@ -91,7 +91,7 @@ XMP4   O1   MG    VDD  VDD  sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1
 * against the kick, whatever charge O1 has kept.  XMON holds O1 at OUT while the bias is
 * absent, so XMP6 starts from its balance point when the bias returns.
 XMPL   SP6  BIAS  VDD  VDD  sky130_fd_pr__pfet_01v8 W=120 L=1 nf=8
-+ ad=17.4 as=21.75 pd=122.32 ps=152.9                 $ deep triode at 6.5 uA
++ ad=17.4 as=21.75 pd=122.32 ps=152.9                 $ deep triode at 13 uA
 XMP6   OUT  O1    SP6  VDD  sky130_fd_pr__pfet_01v8 W=64 L=2 nf=8
 + ad=9.28 as=11.6 pd=66.32 ps=82.9                    $ 13 uA, fingers as XMP4
 XMN7   OUT  VBN   VSS  VSS  sky130_fd_pr__nfet_01v8 W=24 L=4 nf=24
