@@ -11,13 +11,13 @@ Okabias design review
 
 The plan was reviewed before design work by readers who had no part in it
 and worked concrete cases through it by hand. A second reading of the plan
-and the specification followed later, and section 4 holds a fault that the
+and the specification followed later, and section 4 holds faults that the
 design's own sign-off runs found. Section 5 holds a review of the changed
 start-up and amplifier by a reader who had no part in them, and section 6
 the repairs that a review of the first landing asked for. Each fault below is stated as the case
 that fails, with its severity, the fix taken, the testbench or run that
 covers it, and its state in the latest run. Testbench names refer to
-signoff/okabias.toml. Every figure is from the runs named in section 7,
+signoff/okabias.toml unless a row names another configuration. Every figure is from the runs named in section 7,
 with the extracted core, unless the row names another run.
 
 2. First review
