@@ -97,7 +97,7 @@ The tests set up the same environment, run the measurement tests, run `signoff r
 
     make test
 
-Both build the drawn core first (`make layout`, into build/layout), and both stop with an error message when ngspice, Magic, the kit under `PDK_ROOT` or `signoff` is missing. The CI run of section 2, in a clean clone at commit 45731fd, took 82 minutes on 8 cores and used 274 CPU-minutes, while a 200-sample run and the model records shared the machine. signoff/okabias_ends.toml took 4 of those minutes. The time on 2 cores was not measured.
+Both build the drawn core first (`make layout`, into build/layout), and both stop with an error message when ngspice, Magic, the kit under `PDK_ROOT` or `signoff` is missing. The CI run of section 2, in a clean clone at commit 45731fd, took 82 minutes on 8 cores while a 200-sample run and the model records shared the machine. Alone on 8 cores, CI at commit f6d8f28 took 35 minutes and 185 CPU-minutes, of which signoff/okabias_ends.toml took under 2 minutes, so CI needs about an hour and a half on 2 cores. The time on 2 cores was not measured.
 
 `make plots LABEL="..."` redraws the datasheet's curves and rewrites the tables of README and the datasheet from the sign-off run in build/signoff/okabias.
 
