@@ -8,12 +8,32 @@
 * Power-down buffer
 * -----------------------------------------------------------------------------
 
+* A pulse on PD first empties PX, which refills slowly, and a Schmitt trigger
+* turns PX into PY.  Any pulse that takes PX past the trigger becomes a
+* power-down of at least about 100 ns, long enough for PDH to reach VDD and
+* for every clamp to finish, and a shorter one does nothing.  A pulse of 5 to
+* 20 ns used to leave PDL low and PDH only half way up, so the PMOS clamps
+* lifted BIASF and O1 while the NMOS clamps left ZN and VBN mid-way, and the
+* wake-up bypass could not act.
+XMNX   PX    PD    VSS   VSS   sky130_fd_pr__nfet_01v8 W=2    L=0.5 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ empties PX within about 1 ns
+XMPX   PX    VSS   VDD   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=20  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ slow refill
+XCX    VDD   PX    VDD   VDD   sky130_fd_pr__pfet_01v8 W=4    L=4   nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58   $ about 130 fF while PX is low, so the refill takes about 100 ns
+
+* Schmitt trigger, PX in and PY out inverted, with the thresholds spread by
+* XMSP3 and XMSN3 so that a slow PX gives one clean edge on PY.
+XMSP1  PSP   PX    VDD   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum size
+XMSP2  PY    PX    PSP   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum size
+XMSP3  PSP   PY    VSS   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ feedback, lowers the falling threshold
+XMSN1  PY    PX    NSN   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum size
+XMSN2  NSN   PX    VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum size
+XMSN3  NSN   PY    VDD   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ feedback, raises the rising threshold
+
 * Release is slow on purpose.  A clamp that turns off while its gate still
 * moves fast leaves its channel charge on a node that nothing else holds, which
 * lifted such nodes up to 0.5 V above VDD.  With edges of tens of ns most of
 * the charge flows back out through the clamp while it still conducts.
-XMNB1  PDL   PD    VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ PDL falls in about 3 ns, a gentler edge on routes beside it
-XMPB1  PDL   PD    VDD   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=2   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ slow release, PDL rises in 40 to 60 ns
+XMNB1  PDL   PY    VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ PDL falls in about 3 ns, a gentler edge on routes beside it
+XMPB1  PDL   PY    VDD   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=2   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ slow release, PDL rises in 40 to 60 ns
 XMNB2  PDH   PDL   VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=2   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ slow release, PDH falls in about 20 ns
 XMPB2  PDH   PDL   VDD   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=1   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ PDH rises in 20 to 45 ns, so clamps to VSS close gently
 
@@ -73,6 +93,8 @@ XMNC5  TAIL  PDH   VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=1   nf=1 ad=0.12
 * wire-load estimates
 Cw_pdh   PDH   VSS  40f
 Cw_pdl   PDL   VSS  40f
+Cw_px    PX    VSS  2f
+Cw_py    PY    VSS  2f
 Cw_kick  KICK  VSS  3f
 Cw_sense SENSE VSS  2f
 Cw_dn    DN    VSS  2f
