@@ -173,7 +173,10 @@ and 105 C and 1.62 and 1.98 V at each corner, and the rows with samples use
 fixed seeds. Every simulation puts 1 TOhm from each node to ground for
 Newton's method, which adds 2 pA a node. The model row compares the model
 with the transistors (section 7); every other figure is from the
-transistors alone.
+transistors alone. The supply rows hold with each output's load mirror on
+the macro's own VDD; with the mirrors on a separate quiet supply the
+sensitivity to 100 kHz fails -30 dB at ff with high resistors and
+capacitors, -40 C and 1.98 V.
 
 .. include:: characteristics.rst
 

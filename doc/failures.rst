@@ -377,6 +377,32 @@ in every sample. The threshold at QA equal to the replica current tolerates
 PMOS copy mismatch up to about 9%, against 5.7% at three sigma, so the
 hysteresis is removed.
 
+4.11 Short power-down pulses powered the macro down in part
+-----------------------------------------------------------
+
+The pulse testbench applied only 20 and 50 ns pulses, at tt, ss_cold and
+ff_hot. With pulses of 5, 10, 15, 20 and 50 ns at the ends of the supply
+and temperature ranges (signoff/okabias_ends.toml, extracted core), the
+outputs took 9.78, 13.42, 9.32, 9.22 and 2.82 us to return within 1% at ss
+with high resistors and capacitors, 105 C and 1.98 V. PDL fell in about 3 ns
+but PDH rose in 20 to 45 ns, so a pulse of 5 to 20 ns turned the PMOS clamps
+fully on and the NMOS clamps only part way. XSP3 lifted BIASF and XSP2
+lifted O1, while VBN and ZN were left mid-way, so ZN reached only about
+1.24 V and the bypass XMFD could not tie BIASF to VG. BIASF then settled
+through the bias filter over several microseconds.
+
+The PD buffer now feeds PD into PX, which XMNX empties at once and XMPX
+refills through XCX, and a Schmitt trigger turns PX into PY, which drives
+the old PDL and PDH chain. Every pulse that passes the trigger becomes a
+full power-down of 150 to 450 ns, and a shorter one does nothing. The first
+try put about 100 fF of NMOS gate on PX. That gate is in depletion while PX
+is low, so the stretch was only about 30 ns, and a 5 ns pulse still took
+7.6 us at the same case. XCX is a PMOS gate to VDD, in inversion while PX
+is low. Hand runs of the pulse deck with the extracted core at that case
+then gave 2.70 to 2.82 us for 5 to 50 ns. A 0.3 ns pulse did nothing, and
+each of 15 pulses from 0.32 to 3 ns powered the macro down in full. The
+wake-up from a long power-down grows by about 0.3 us, the refill of PX.
+
 5. Testbenches
 ==============
 

@@ -8,25 +8,33 @@
 * Power-down buffer
 * -----------------------------------------------------------------------------
 
-* A pulse on PD first empties PX, which refills slowly, and a Schmitt trigger
-* turns PX into PY.  Any pulse that takes PX past the trigger becomes a
-* power-down of at least about 100 ns, long enough for PDH to reach VDD and
-* for every clamp to finish, and a shorter one does nothing.  A pulse of 5 to
-* 20 ns used to leave PDL low and PDH only half way up, so the PMOS clamps
-* lifted BIASF and O1 while the NMOS clamps left ZN and VBN mid-way, and the
-* wake-up bypass could not act.
-XMNX   PX    PD    VSS   VSS   sky130_fd_pr__nfet_01v8 W=2    L=0.5 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ empties PX within about 1 ns
-XMPX   PX    VSS   VDD   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=20  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ slow refill
-XCX    VDD   PX    VDD   VDD   sky130_fd_pr__pfet_01v8 W=4    L=4   nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58   $ about 130 fF while PX is low, so the refill takes about 100 ns
+* One-shot: PD sets PY, and PY holds itself through PDL until the timer T
+* has run, so any pulse that sets PY becomes a power-down of at least 150 to
+* 450 ns, long enough for PDH to reach VDD and for every clamp to finish.
+* Without it a pulse of 5 to 20 ns leaves PDL low and PDH only part way up,
+* so the PMOS clamps lift BIASF and O1 while ZN and VBN stay mid-way, and the
+* wake-up bypass XMFD cannot act.  PY and PDL form a latch, so a pulse too
+* short to set it does nothing.
+XMDP   PDB   PD    VDD   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ PD inverted, minimum size
+XMDN   PDB   PD    VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum size
 
-* Schmitt trigger, PX in and PY out inverted, with the thresholds spread by
-* XMSP3 and XMSN3 so that a slow PX gives one clean edge on PY.
-XMSP1  PSP   PX    VDD   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum size
-XMSP2  PY    PX    PSP   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum size
-XMSP3  PSP   PY    VSS   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ feedback, lowers the falling threshold
-XMSN1  PY    PX    NSN   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum size
-XMSN2  NSN   PX    VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum size
-XMSN3  NSN   PY    VDD   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ feedback, raises the rising threshold
+* PY is high while PD is high, or while PDL is low and T has not yet risen.
+XMYP1  PY    PDB   VDD   VDD   sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ set, twice the hold path
+XMYP2  PYA   PDL   VDD   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ hold while PDL is low
+XMYP3  PY    T     PYA   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ and T is low
+XMYN1  PY    PDB   PYN   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ reset once PD is low
+XMYN2  PYN   PDL   VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ and PDL is high
+XMYN3  PYN   T     VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ or T has risen
+
+* T is held at VSS until PDH is high, then charges slowly while PDL is low.
+* The long device keeps its gate on VSS and a short switch starts it, as a
+* long channel gated by PDL would couple PDL's edges onto T.
+XMTP   TS    VSS   VDD   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=20  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ slow charge, 0.3 to 0.8 uA
+XMTS   T     PDL   TS    VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ switch
+XCT    VDD   T     VDD   VDD   sky130_fd_pr__pfet_01v8 W=4    L=4   nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58   $ about 130 fF while T is low
+XMHP   PDHB  PDH   VDD   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ PDH inverted, minimum size
+XMHN   PDHB  PDH   VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum size
+XMTR   T     PDHB  VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ reset, only after PDH has fallen, so PDL is high by then
 
 * Release is slow on purpose.  A clamp that turns off while its gate still
 * moves fast leaves its channel charge on a node that nothing else holds, which
@@ -93,8 +101,8 @@ XMNC5  TAIL  PDH   VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=1   nf=1 ad=0.12
 * wire-load estimates
 Cw_pdh   PDH   VSS  40f
 Cw_pdl   PDL   VSS  40f
-Cw_px    PX    VSS  2f
 Cw_py    PY    VSS  2f
+Cw_t     T     VSS  2f
 Cw_kick  KICK  VSS  3f
 Cw_sense SENSE VSS  2f
 Cw_dn    DN    VSS  2f
