@@ -90,7 +90,15 @@ MIM capacitors to VSS, with no series resistor, for a corner near 0.8 MHz.
 3.3 Power-down
 --------------
 
-PD is buffered into PDH and PDL inside the start-up block. On entry PDL
+PD is buffered into PDH and PDL inside the start-up block. A one-shot comes
+first: PD sets node PY and empties the timer node PX, and PY holds itself
+through PDL while PX refills through a weak source into about 130 fF of
+gate. Every pulse that sets PY therefore powers the macro down in full for
+110 ns or more (117 to 321 ns after pulses of 5 to 50 ns in hand runs of the
+pulse testbench at tt, ss and ff), and a shorter pulse moves PDL only part
+way while PDH stays near VSS. A longer power-down also ends only once PX has
+refilled, some hundreds of nanoseconds after PD falls. With PD low, PX sits
+at VDD and the hold path is open, so the buffer has one DC state. On entry PDL
 falls in about 3 ns and PDH rises in 22 to 44 ns. Release is slow on
 purpose: PDL rises in 36 to 61 ns and PDH falls in 16 to 21 ns (10 to 90%,
 pd testbench of the sign-off run), so that the clamps' channel charge flows
@@ -115,7 +123,10 @@ has its own clamp, so no node floats. The table below lists those nodes.
      - JN
      - VDD
    * - okabias_startup
-     - KICK, SENSE, DN, VE, TAIL (WK0 and WK1 through XMPW1 and XMPW2 at VDD)
+     - PY, PYA, PXS (and WK0 and WK1 through XMPW1 and XMPW2)
+     - VDD
+   * - okabias_startup
+     - KICK, SENSE, DN, VE, TAIL, PDB, PX, PYN
      - VSS
    * - okabias_sinks
      - IREF, ICAS, NREF, NBIAS, NOUT0 to NOUT7

@@ -181,6 +181,12 @@ The design's own runs found these faults after both reviews.
      - XMFD W=4.2 (Okabias failures, 3.13).
      - okabias_ends wakeup
      - Met: 6.15 us, worst of 12.
+   * - R4
+     - PD pulses of 5 to 20 ns half powered the macro down: 13.42 us at ss, high passives, 105 C, 1.98 V.
+     - high
+     - One-shot in the PD buffer (Okabias failures, 4.11).
+     - okabias_ends pulse
+     - Met: RECOVERY_WORST us, worst of 12.
 
 5. Review of the start-up shift
 ===============================
@@ -232,7 +238,7 @@ The review reported these faults.
      - low
      - None proposed before the case is run. If it fails, stretch short PD pulses in the buffer so that PDH always reaches VDD.
      - A startup case with 20 and 50 ns PD pulses at the settled operating point at ss_cold and ff_hot, printing the time to 1% after the pulse (at most 10 us) and the peak output.
-     - Met: the pulse testbench applies 20 ns and 50 ns pulses at the operating point, and every output is back within 1% in at most 5.80 us (row pulse_recovery, every corner).
+     - Met: see R4 (rows pulse_recovery and pulse_recovery_ends, 5 to 50 ns).
    * - 17
      - KICK now runs from okabias_startup into the drawn core, but its wire-load estimate is still the 3 fF inside okabias_startup. XMNJ's gate (about 14 fF) and the route between the blocks add a third to a half to KICK's capacitance, so with 0.16 uA of pull-up at ss_cold KICK re-arms after a collapse that much slower than the 0.5 us that the start-up's sizing assumes.
      - low

@@ -391,17 +391,39 @@ lifted O1, while VBN and ZN were left mid-way, so ZN reached only about
 1.24 V and the bypass XMFD could not tie BIASF to VG. BIASF then settled
 through the bias filter over several microseconds.
 
-The PD buffer now feeds PD into PX, which XMNX empties at once and XMPX
-refills through XCX, and a Schmitt trigger turns PX into PY, which drives
-the old PDL and PDH chain. Every pulse that passes the trigger becomes a
-full power-down of 150 to 450 ns, and a shorter one does nothing. The first
-try put about 100 fF of NMOS gate on PX. That gate is in depletion while PX
-is low, so the stretch was only about 30 ns, and a 5 ns pulse still took
-7.6 us at the same case. XCX is a PMOS gate to VDD, in inversion while PX
-is low. Hand runs of the pulse deck with the extracted core at that case
-then gave 2.70 to 2.82 us for 5 to 50 ns. A 0.3 ns pulse did nothing, and
-each of 15 pulses from 0.32 to 3 ns powered the macro down in full. The
-wake-up from a long power-down grows by about 0.3 us, the refill of PX.
+The fix stretches every pulse into a full power-down. Five tries, each run
+by hand with the pulse deck and the extracted core:
+
+- PD emptied a node PX that refilled slowly through about 100 fF of NMOS
+  gate, and a Schmitt trigger passed PX on. That gate is in depletion while
+  PX is low, so the stretch was only about 30 ns, and a 5 ns pulse still
+  took 7.6 us.
+- With a PMOS gate to VDD, in inversion while PX is low, 5 to 50 ns took at
+  most 3.95 us at six ends of the ranges. But the pd testbench failed: the
+  Schmitt trigger's inner node sat a threshold below VDD in power-down, and
+  the refill device drew current while PD was high. Gating that long device
+  with PD coupled PD's edge onto PX, 0.3 V past VDD.
+- An inverter with a feedback pull-up on PX kept every node at a rail, but
+  a 0.3 ns pulse at ss, 105 C, 1.98 V left PDL at 0.32 V and PDH at 0.57 V,
+  because nothing held PX down once the pulse had ended.
+- A latch of PY and PDL, held until a separate timer had run, gave one
+  clean threshold, but with PD low it still had more than one DC state. The
+  equilibria testbench then found up to 9 zeros of the loop current in
+  tt sample 7, and the dc testbench's operating point missed the settled
+  transient by 0.6% in ss_cold sample 8.
+- Now PD sets PY and empties PX, and PY holds itself through PDL only while
+  PX is low, so with PD low PX opens the hold path and the DC state is
+  unique. A clamp on PYN keeps it at VSS in power-down; at first it fought
+  the set at ss_cold, and with a long channel its charge and PD's edge
+  pushed PYN and PDB 0.2 to 0.3 V past the rails, so it is now short and
+  PDB carries about 16 fF of PMOS gate. PDL stays low for 117 to 321 ns,
+  and 5 to 50 ns pulses take 2.01 to 4.91 us at ss, 105 C, 1.98 V; ss,
+  -40 C, 1.62 V; ff, -40 C, 1.98 V and tt, 27 C. Sweeps of the width show
+  one threshold, between 1.8 and 2.0 ns at ss, 105 C, 1.98 V and between
+  0.7 and 0.9 ns at ff, -40 C, 1.98 V: below it PDH stays under 0.03 V and
+  the outputs leave 1% for at most 0.92 us, above it the macro powers down
+  in full. A long power-down now ends only once PX has refilled, some
+  hundreds of nanoseconds after PD falls.
 
 5. Testbenches
 ==============

@@ -8,33 +8,33 @@
 * Power-down buffer
 * -----------------------------------------------------------------------------
 
-* One-shot: PD sets PY, and PY holds itself through PDL until the timer T
-* has run, so any pulse that sets PY becomes a power-down of at least 150 to
-* 450 ns, long enough for PDH to reach VDD and for every clamp to finish.
-* Without it a pulse of 5 to 20 ns leaves PDL low and PDH only part way up,
-* so the PMOS clamps lift BIASF and O1 while ZN and VBN stay mid-way, and the
-* wake-up bypass XMFD cannot act.  PY and PDL form a latch, so a pulse too
-* short to set it does nothing.
+* One-shot: PD sets PY and empties PX, and PY holds itself through PDL
+* until PX has refilled, so any pulse that sets PY becomes a power-down of
+* 110 ns or more, long enough for PDH to reach VDD and for every clamp to
+* finish.  Without it a pulse of 5 to 20 ns leaves PDL low and PDH only part
+* way up, so the PMOS clamps lift BIASF and O1 while ZN and VBN stay mid-way,
+* and the wake-up bypass XMFD cannot act.  PX empties several times faster
+* than PDL falls, so a pulse too short to empty it moves PDL little.  With PD
+* low PX sits at VDD and opens the hold path, so the macro has one DC state.
 XMDP   PDB   PD    VDD   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ PD inverted, minimum size
 XMDN   PDB   PD    VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum size
+XCDB   VDD   PDB   VDD   VDD   sky130_fd_pr__pfet_01v8 W=1    L=2   nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ about 16 fF while PDB is low, so PD's falling edge couples little onto PDB
 
-* PY is high while PD is high, or while PDL is low and T has not yet risen.
-XMYP1  PY    PDB   VDD   VDD   sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ set, twice the hold path
+* PX is the timer.  The long device keeps its gate on VSS and a short switch
+* stops it, because a long channel gated by PD lifts PX past VDD.
+XMNX   PX    PD    VSS   VSS   sky130_fd_pr__nfet_01v8 W=2    L=0.5 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ empties PX within about 1 ns
+XMPX   PXS   VSS   VDD   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=20  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ slow refill, 0.3 to 0.8 uA
+XMPXS  PX    PD    PXS   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ switch, off in power-down
+XCX    VDD   PX    VDD   VDD   sky130_fd_pr__pfet_01v8 W=4    L=4   nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58   $ about 130 fF while PX is low
+
+* PY is high while PD is high, or while PDL and PX are both low.
+XMYP1  PY    PDB   VDD   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ set, minimum size, as nothing opposes it
 XMYP2  PYA   PDL   VDD   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ hold while PDL is low
-XMYP3  PY    T     PYA   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ and T is low
-XMYN1  PY    PDB   PYN   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ reset once PD is low
+XMYP3  PY    PX    PYA   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ and PX is low
+XMYN1  PY    PDB   PYN   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ reset once PD is low, on the PY side so that PYN keeps a path on entry
 XMYN2  PYN   PDL   VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ and PDL is high
-XMYN3  PYN   T     VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ or T has risen
-
-* T is held at VSS until PDH is high, then charges slowly while PDL is low.
-* The long device keeps its gate on VSS and a short switch starts it, as a
-* long channel gated by PDL would couple PDL's edges onto T.
-XMTP   TS    VSS   VDD   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=20  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ slow charge, 0.3 to 0.8 uA
-XMTS   T     PDL   TS    VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ switch
-XCT    VDD   T     VDD   VDD   sky130_fd_pr__pfet_01v8 W=4    L=4   nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58   $ about 130 fF while T is low
-XMHP   PDHB  PDH   VDD   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ PDH inverted, minimum size
-XMHN   PDHB  PDH   VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum size
-XMTR   T     PDHB  VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ reset, only after PDH has fallen, so PDL is high by then
+XMYN3  PYN   PX    VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ or PX has refilled
+XMYNC  PYN   PD    VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ power-down clamp, short for little channel charge onto PYN at release
 
 * Release is slow on purpose.  A clamp that turns off while its gate still
 * moves fast leaves its channel charge on a node that nothing else holds, which
@@ -101,8 +101,8 @@ XMNC5  TAIL  PDH   VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=1   nf=1 ad=0.12
 * wire-load estimates
 Cw_pdh   PDH   VSS  40f
 Cw_pdl   PDL   VSS  40f
+Cw_px    PX    VSS  2f
 Cw_py    PY    VSS  2f
-Cw_t     T     VSS  2f
 Cw_kick  KICK  VSS  3f
 Cw_sense SENSE VSS  2f
 Cw_dn    DN    VSS  2f
