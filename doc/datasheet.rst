@@ -97,12 +97,13 @@ gate. Every pulse that sets PY therefore powers the macro down in full for
 110 ns or more (117 to 321 ns after pulses of 5 to 50 ns in hand runs of the
 pulse testbench at tt, ss and ff), and a shorter pulse moves PDL only part
 way while PDH stays near VSS. A longer power-down also ends only once PX has
-refilled, some hundreds of nanoseconds after PD falls. With PD low, PX sits
+refilled, 128 to 281 ns after PD falls. With PD low, PX sits
 at VDD and the hold path is open, so the buffer has one DC state. On entry PDL
-falls in about 3 ns and PDH rises in 22 to 44 ns. Release is slow on
-purpose: PDL rises in 36 to 61 ns and PDH falls in 16 to 21 ns (10 to 90%,
-pd testbench of the sign-off run), so that the clamps' channel charge flows
-back to the rails while they still conduct. In power-down VG and every PMOS gate go
+falls in about 3 ns and PDH rises in 23 to 44 ns. Release is slow on
+purpose: PDL rises in 39 to 65 ns and PDH falls in 18 to 22 ns (10 to 90%,
+and 128 to 281 ns from PD's fall to PDL's half-way point, pd testbench of
+the CI run at commit 53ffb58 at tt, ss_cold and ff_hot), so that the
+clamps' channel charge flows back to the rails while they still conduct. In power-down VG and every PMOS gate go
 to VDD, every NMOS gate goes to VSS, the outputs are off, and no device path
 joins VDD to VSS. Every node between devices that are all off in power-down
 has its own clamp, so no node floats. The table below lists those nodes.
@@ -133,30 +134,35 @@ has its own clamp, so no node floats. The table below lists those nodes.
      - VSS
 
 The pd testbench fails if any node of the macro lies more than 50 mV from a
-rail at the end of its power-down dwell, at every corner. On release the
-clamps let go within about 60 ns, and the wake-up is then set by the core's
-start, the sink bias's MIM capacitors and the amplifier's filtered bias
-BIASF (section 3.4).
+rail at the end of its power-down dwell, at every corner. On release PX
+refills first, and then the clamps let go within about 60 ns; the wake-up is
+then set by the core's start, the sink bias's MIM capacitors and the
+amplifier's filtered bias BIASF (section 3.4).
 
 3.4 Wake-up
 -----------
 
-On release the clamps let go within about 60 ns, the start-up block's kick
-brings the core up, and the sink bias nodes VGN and VCAS charge their MIM
-capacitors. Until the amplifier's bias is up, node ZN holds the bypass XMFD
-on, which ties BIASF to VG past the bias filter. Once ZN falls, whatever
-difference is left between BIASF and VG settles through the filter, and the
-outputs sit slightly high until it has. At ss, 105 C and 1.62 V, the
-latest case of section 8.4 at 6.15 us, about 25 mV is left (the wakeup
-testbench at that case with BIASF and VG saved, run by hand).
+On release the one-shot's timer node PX refills, the clamps let go within
+about 60 ns, the start-up block's kick brings the core up, and the sink bias
+nodes VGN and VCAS charge their MIM capacitors. Until the amplifier's bias
+is up, node ZN holds the bypass XMFD on, which ties BIASF to VG past the
+bias filter. Once ZN falls, whatever difference is left between BIASF and
+VG settles through the filter, and the outputs sit slightly high until it
+has. At ss, 105 C and 1.62 V, the latest case of section 8.4, about 25 mV
+was left at commit 45731fd (a hand run of the wakeup testbench with BIASF
+and VG saved).
 
-Each output is within 1% of its final value 2.34 us (ff_hot) to 4.27 us
-(ss_cold) after PD falls at the three corners of section 4, and 2.34 to
-6.15 us at the ends of the supply and temperature ranges at every corner
-(section 8.4). Each is within 1% of its value before a 20 ns or 50 ns
-power-down pulse 1.43 to 5.80 us after the pulse (section 4). A power-down pulse of
-any length is therefore safe: the macro either keeps its state or starts
-from power-down.
+Each output is within 1% of its final value 2.46 us (ff_hot) to 4.51 us (ss_cold) after PD falls at the
+three corners of section 4, and 2.46 to 6.39 us at the ends of the supply and
+temperature ranges at every corner (section 8.4). Each is within 1% of its
+value before a power-down pulse of 5, 10, 15, 20 or 50 ns 1.99 us (ff_hot) to 4.91 us (tt) after the
+pulse at the three corners of section 4, and 1.99 to 5.29 us at the ends of the
+ranges (section 8.4). A power-down pulse of any length is therefore safe: a
+pulse too short to set the one-shot moves PDL only part way while PDH stays
+near VSS (in hand runs at ss, 105 C, 1.98 V and ff, -40 C, 1.98 V pulses of
+up to 1.8 ns and 0.7 ns moved the outputs by more than 1% for at most
+0.92 us), and any longer one becomes a full power-down of 110 ns or more,
+from which the macro wakes as from any other.
 
 3.5 Start-up
 ------------
@@ -174,7 +180,7 @@ rest in its zero-current state. The comparator has no hysteresis.
 =============================
 
 Every figure of this section comes from the CI run of a clean clone at
-commit 45731fd (``signoff run signoff/okabias.toml`` on 2026-12-26),
+commit 53ffb58 (``signoff run signoff/okabias.toml`` on 2026-12-27),
 simulated with the extracted core (okabias_core, capacitance only) and the
 start-up block, the sinks and the PD driver from their schematics. Typical is tt, 1.8 V, 27 C;
 the corners are ss_cold (ss, 1.62 V, -40 C, high resistance and capacitance)
@@ -249,7 +255,7 @@ them with straight metal runs (``make layout``). It occupies
 
 The drawn core has no DRC error in either rule deck (KLayout's and Magic's)
 and matches its schematic in LVS (``signoff run signoff/okabias_core.toml``
-in the CI run at commit 45731fd). Its testbench core prints 9.88 uA at tt,
+in the CI run at commit 53ffb58). Its testbench core prints 9.88 uA at tt,
 8.69 uA at ss_cold and 11.37 uA at ff_hot, sourced from IREF into a diode-connected
 nfet_01v8. That row stays open until the start-up block is drawn, because
 signoff judges it with the start-up's schematic.
@@ -495,8 +501,12 @@ ff_hot, the rows over temperature and supply at -40, 27 and 105 C and at
 samples at tt for matching, 30 at ss_cold and ff_hot for the output current,
 30 at ss_cold for the wake-up, and 30 at each of the three corners for the
 count of DC solutions of the closed loop (equilibria testbench). The supply
-and wake-up rows are judged again at the ends of the supply and temperature
-ranges at every corner (section 8.4).
+and wake-up rows and the recovery from power-down pulses are judged again
+at the ends of the supply and temperature ranges at every corner (section
+8.4). The matching figures of section 4 changed at commit 53ffb58 although
+the core and the sinks did not. The one-shot's devices come before theirs
+in the netlist, which by inference gives each numbered mismatch sample other
+values than at earlier commits.
 
 8.2 Mismatch with 200 samples
 -----------------------------
@@ -538,8 +548,8 @@ against 2.0 mV before (section 7.3).
 
 ``make crossings`` runs each block's shortest testbench once at the crossings
 of the specification's ranges, with the rows that apply to it. It is not part
-of CI. Its results are below (``make crossings`` on 2026-12-26 at commit
-45731fd, the circuit and layout of section 4).
+of CI. Its results are below (``make crossings`` on 2026-12-27 at commit
+53ffb58, the circuit and layout of section 4).
 
 The table below gives, for each crossing, the core's current into the
 reference diode (core), the output current over the compliance range (dc),
@@ -565,66 +575,71 @@ met.
    * - ss, -40 C, 1.62 V, res and cap low
      - 11.57
      - 11.56 to 11.59
-     - 3.25
+     - 3.49
      - 0.30, 0.022
-     - 2.9
+     - 2.8
      - -48.1
    * - ff, 105 C, 1.62 V, res and cap high
      - 8.54
      - 8.53 to 8.56
-     - 3.65
+     - 3.83
      - 0.82, 0.010
-     - 4.4
+     - 4.5
      - -50.4
    * - sf, 27 C, 1.8 V, res and cap typical
      - 9.86
      - 9.85 to 9.88
-     - 3.34
+     - 3.51
      - 0.60, 0.017
-     - 2.5
+     - 3.0
      - -48.9
    * - fs, 27 C, 1.8 V, res and cap typical
      - 9.88
      - 9.87 to 9.90
-     - 3.19
+     - 3.34
      - 0.85, 0.010
-     - 2.2
+     - 2.4
      - -50.8
    * - ff, -40 C, 1.98 V, res and cap low
      - 11.38
      - 11.37 to 11.42
-     - 3.23
+     - 3.34
      - 0.81, 0.021
-     - not read (below)
+     - 3.4
      - -45.3
    * - ss, 105 C, 1.98 V, res and cap high
      - 8.68
      - 8.67 to 8.69
-     - 3.46
+     - 3.62
      - 1.02, 0.008
-     - 3.3
+     - 7.5
      - -53.8
 
-The start-up block's testbench at ff, -40 C and 1.98 V with low resistors and
-capacitors prints 20.0 us, which is not a settling time: under the
-trapezoidal rule its reference current alternates by 2% from one time step
-to the next through the whole run. The same run with gear integration, made
-by hand outside ``make crossings``, settles 3.1 us after release. The
-start-up block's figures are printed, not judged. The wake-up of the whole
-macro at that crossing is 3.23 us.
+The start-up block's figures are printed, not judged, and its testbench
+still integrates with the trapezoidal rule (Okabias failures, section 5.13).
+At ss, 105 C and 1.98 V with high resistors and capacitors it prints 7.5 us
+(3.3 us at commit 45731fd). A hand run of that deck with the reference
+current saved shows it alternating by about 0.6% from one time step to the
+next from 13 to 18 us after the start; the mean of each pair of steps is
+within 1% of its final value 3.97 us after release. The wake-up of the
+whole macro at that crossing is 3.62 us. At ff, -40 C and 1.98 V with low
+resistors and capacitors the testbench printed 20.0 us at commit 45731fd
+from the same ringing, and prints 3.4 us in this run.
 
 8.4 Ends of the supply and temperature ranges
 ---------------------------------------------
 
-The configuration signoff/okabias_ends.toml judges the supply sensitivity
-and the wake-up at -40 and 105 C and at 1.62 and 1.98 V, with the same
-limits and testbenches as section 4. The supply rows run at tt, at ss and
-ff with the passives that section 4 pairs with them, and with the passives
-crossed (ss with low, ff with high resistors and capacitors). The wake-up
-runs at tt, ss and ff with their own passives. CI runs this configuration
-with the others. Its results are below (``signoff run
-signoff/okabias_ends.toml`` in the CI run of a clean clone at commit
-45731fd, extracted core), and every case is met.
+The configuration signoff/okabias_ends.toml judges the supply sensitivity,
+the wake-up and the recovery from power-down pulses of 5, 10, 15, 20 and
+50 ns at -40 and 105 C and at 1.62 and 1.98 V, with the same limits and
+testbenches as section 4, and with each output's load mirror on the macro's
+own VDD. The supply rows run at tt, at ss and ff with the passives that
+section 4 pairs with them, and with the passives crossed (ss with low, ff
+with high resistors and capacitors). The wake-up and the pulses run at tt,
+ss and ff with their own passives. CI runs this configuration with the
+others. Its results are below (``signoff run signoff/okabias_ends.toml`` in
+the CI run of a clean clone at commit 53ffb58, extracted core), and every
+case is met.
 
 The table below gives the supply sensitivity to 100 kHz and its peak to
 100 MHz, in dB, each the worst of the eight outputs.
@@ -676,27 +691,58 @@ The table below gives the wake-up in us, the latest of the eight outputs.
      - 105 C, 1.62 V
      - 105 C, 1.98 V
    * - tt, res and cap typical
-     - 3.53
-     - 3.87
-     - 5.42
-     - 2.86
+     - 3.74
+     - 3.98
+     - 5.64
+     - 2.99
    * - ss, res and cap high
-     - 4.27
-     - 4.50
-     - 6.15
-     - 3.46
+     - 4.51
+     - 4.65
+     - 6.39
+     - 3.62
    * - ff, res and cap low
-     - 2.89
-     - 3.23
-     - 5.05
-     - 2.34
+     - 3.08
+     - 3.34
+     - 5.24
+     - 2.46
+
+The table below gives the recovery from power-down pulses in us, the least
+and the latest of the eight outputs over the five pulse lengths.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Process and passives
+     - -40 C, 1.62 V
+     - -40 C, 1.98 V
+     - 105 C, 1.62 V
+     - 105 C, 1.98 V
+   * - tt, res and cap typical
+     - 2.91 to 3.04
+     - 4.46 to 4.50
+     - 3.30 to 3.33
+     - 2.19 to 2.31
+   * - ss, res and cap high
+     - 3.30 to 3.44
+     - 5.26 to 5.29
+     - 3.89 to 3.93
+     - 2.01 to 2.40
+   * - ff, res and cap low
+     - 2.59 to 2.69
+     - 3.71 to 3.77
+     - 2.76 to 2.79
+     - 1.99 to 2.03
 
 The largest sensitivity to 100 MHz lies at 100 MHz itself in 18 of the 20
 cases, and near the loop's crossover (4.0 and 4.5 MHz) at ss with low
 resistors and capacitors at -40 C. It is highest cold at 1.98 V. The figure
 to 100 kHz is highest with high resistors and capacitors on fast devices,
 and the wake-up is longest hot at 1.62 V, where BIASF still settles through
-its filter after the bypass opens (section 3.4).
+its filter after the bypass opens (section 3.4). The recovery from a pulse
+hardly depends on the pulse's length, because the one-shot turns each of
+them into a full power-down of 110 ns or more, and it is longest cold at
+1.98 V.
 
 8.5 Planted faults
 ------------------
@@ -745,7 +791,7 @@ design, with their causes and fixes, are in Okabias failures.
 The items below are not met or not built yet. Each stands in the project's
 pending list with its reason.
 
-- Largest voltage across a gate oxide: 2.09 V at ff_hot against 1.98 V, on
+- Largest voltage across a gate oxide: 2.10 V at ff_hot against 1.98 V, on
   power-down entry, where edges couple tens of millivolts past the rails
   into devices that already hold VDD across their oxide. Three attempts are
   recorded; every node sits at a rail in power-down.

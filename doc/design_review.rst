@@ -40,7 +40,7 @@ The first review reported these faults.
      - high
      - The start-up judges pnp conduction instead: VA against a replica pnp fed with about 1/30 of the branch current (the plan had 1/20; the smaller feed keeps the block under 1 uA at ff_hot).
      - startup, case held low current (VG held for 4 to 6 uA, released at 1 us); wakeup_mismatch (wakeup with 30 samples at ss_cold)
-     - Met: the held case settles at every corner. wakeup_mismatch met in all 30 samples at ss_cold, 3.96 to 4.50 us. A low-current state that the comparator sees but the kick could not end was found later and is closed (section 4).
+     - Met: the held case settles at every corner. wakeup_mismatch met in all 30 samples at ss_cold, 4.20 to 4.83 us. A low-current state that the comparator sees but the kick could not end was found later and is closed (section 4).
    * - 2
      - A start-up that turns itself off lets the core fall back on a slow ramp at ss_cold, and after release VG = VDD is also a DC solution, so benches built on .op are ambiguous.
      - high
@@ -52,7 +52,7 @@ The first review reported these faults.
      - high
      - No series resistor on VGN or VCAS. Both are decoupled by MIM at their diodes, now with a corner near 0.8 MHz, and no bypass is built.
      - wakeup from the power-down state with no .ic, printing VGN and VCAS 1 us after release
-     - Met: 4.27 us (ss_cold), 3.32 us (tt), 2.34 us (ff_hot). One microsecond after release VGN stands at 0 to 37% and VCAS at 0 to 57% of their final values.
+     - Met: 4.51 us (ss_cold), 3.47 us (tt), 2.46 us (ff_hot). One microsecond after release VGN stands at 0 to 15% and VCAS at 0 to 22% of their final values.
    * - 4
      - With the amplifier inside the core and VG a single net, the loop has no break point and the stability row cannot be measured.
      - high
@@ -88,13 +88,13 @@ The first review reported these faults.
      - medium
      - Offset sigma 0.7 mV (240 um2 lvt pair), PMOS copy sigma 0.7% (120 um2).
      - iout_mismatch (dc with 30 samples at ss_cold and ff_hot)
-     - Met: all 60 samples lie within 7 to 13 uA (8.09 to 9.51 uA at ss_cold, 10.55 to 12.12 uA at ff_hot). The budget did not hold: the model's mismatch benches give an offset sigma of 1.3 to 1.5 mV at the taps against 0.7 mV budgeted for the input pair alone, and a copy sigma of MPR against MPA of 1.0 to 1.6%, and in the 200-sample run every output that was measured lies within 7 to 13 uA, while one run at ss_cold stopped at its operating-point check (listed).
+     - Met: all 60 samples lie within 7 to 13 uA (8.08 to 9.43 uA at ss_cold, 10.57 to 12.22 uA at ff_hot). The budget did not hold: the model's mismatch benches give an offset sigma of 1.3 to 1.5 mV at the taps against 0.7 mV budgeted for the input pair alone, and a copy sigma of MPR against MPA of 1.0 to 1.6%, and in the 200-sample run every output that was measured lies within 7 to 13 uA, while one run at ss_cold stopped at its operating-point check (listed).
    * - 10
      - Narrow R2 tap dividers mismatch by about 0.4%, which is 2.7% sigma at the output.
      - medium
      - Tap halves 1.41 um wide in a common-centroid row; R1 set for 9.8 to 10 uA at tt.
      - iout_mismatch as in 9; match0 to match7 (30 samples at tt); the model's 3-sigma output
-     - Met: matching sigma 0.32 to 0.48% of the mean at tt. The tap shares mismatch by 0.09% sigma, 0.7% of output each, and the model's 3-sigma output is 11.3 to 12.6%, mostly from the amplifier's offset (Okabias datasheet, section 7.3).
+     - Met: matching sigma 0.37 to 0.53% of the mean at tt. The tap shares mismatch by 0.09% sigma, 0.7% of output each, and the model's 3-sigma output is 11.3 to 12.6%, mostly from the amplifier's offset (Okabias datasheet, section 7.3).
    * - 11
      - The R2 taps put about 6.3 pA/rtHz into the core current at 10 kHz, and an unfiltered sink bias passes it on, so the noise stretch row cannot be met without a filter near 300 Hz.
      - medium
@@ -168,7 +168,7 @@ The design's own runs found these faults after both reviews.
      - high
      - The cause is the PMOS copies' mismatch in weak inversion, not the amplifier's offset alone. While KICK is high, XMNJ injects one eighth of MPA's current into TAPA, so the amplifier lowers VG with its own gain, and the comparator's hysteresis is removed (Okabias failures, sections 3.8 and 4.10).
      - iout_mismatch (30 samples at ss_cold and ff_hot, operating point against settled transient); equilibria with 30 samples at tt, ss_cold and ff_hot (rows one_point_down and one_point_up)
-     - Met: iout_mismatch holds in all 60 runs (8.09 to 12.12 uA), and the equilibria testbench finds exactly one DC solution each way in all 90 samples (30 at each of tt, ss_cold and ff_hot). The 200-sample run is in the Okabias datasheet, section 8.2.
+     - Met: iout_mismatch holds in all 60 runs (8.08 to 12.22 uA), and the equilibria testbench finds exactly one DC solution each way in all 90 samples (30 at each of tt, ss_cold and ff_hot). The 200-sample run is in the Okabias datasheet, section 8.2.
    * - R2
      - VSS wiring on VG, VGA, BIASF: supply peak -7.5 dB, -29.4 dB to 100 kHz, at range ends.
      - high
@@ -180,13 +180,13 @@ The design's own runs found these faults after both reviews.
      - high
      - XMFD W=4.2 (Okabias failures, 3.13).
      - okabias_ends wakeup
-     - Met: 6.15 us, worst of 12.
+     - Met: 6.39 us, worst of 12.
    * - R4
      - PD pulses of 5 to 20 ns half powered the macro down: 13.42 us at ss, high passives, 105 C, 1.98 V.
      - high
      - One-shot in the PD buffer (Okabias failures, 4.11).
      - okabias_ends pulse
-     - Met: RECOVERY_WORST us, worst of 12.
+     - Met: 5.29 us, worst of 12.
 
 5. Review of the start-up shift
 ===============================
@@ -220,7 +220,7 @@ The review reported these faults.
      - medium
      - Bring the comparator's offset near 5 mV with four times the area in its pair and mirror, with the tail copy sized so that the kick still releases in time (Okabias failures, section 4.9), or restore a hysteresis that releases at two to three replica currents and re-arms at one.
      - A comparator testbench with 30 samples at ss_cold printing its input offset, and equilibria with 30 samples at ss_cold and at ff, -40 C, 1.98 V printing the tap difference at the kick's release, with their ratio printed as a margin in sigma.
-     - Open. No second state was found: one DC solution each way in all 90 samples of equilibria in the sign-off run and in all 400 of make mismatch200, and the 60 dc runs with mismatch lie from 8.09 to 12.12 uA. The comparator's own offset was not measured and its margin in sigma is not printed.
+     - Open. No second state was found: one DC solution each way in all 90 samples of equilibria in the sign-off run and in all 400 of make mismatch200, and the 60 dc runs with mismatch lie from 8.08 to 12.22 uA. The comparator's own offset was not measured and its margin in sigma is not printed.
    * - 14
      - The shift closes a fast loop of its own. Current into TAPA lifts VA by about 20 mV near the release at -40 C, so QA looks three times larger to the comparator, which partly releases on its own shift. The loop through the comparator (gain near 300), XMNS against the 0.16 uA pull-up (near 300) and XMNJ into TAPA and VA (near 0.2) has a gain of about ten thousand, two poles in the tens of kilohertz at SENSE and KICK and a third of a few megahertz at TAPA through XMI2's gate. By this estimate it has no phase margin, so KICK can hunt, and switch XMNKV's 4 to 6 uA on VG with it, wherever the core lingers near the release, on a slow ramp, in the dwell at 1.2 V or in the state of finding 13.
      - medium
@@ -232,7 +232,7 @@ The review reported these faults.
      - low
      - Clamp JN and VBK with short minimum devices (W=0.42 L=0.15), as was done for XMZS and XMPWS, or give JN some tens of femtofarads.
      - pd at ff, -40 C, 1.98 V and at ff_hot, printing the largest voltage across any gate through the release edge, with its device.
-     - Measured and listed: pd prints the largest gate-oxide voltage with its device. With W=0.42 L=0.5 clamps on JN, MG and VBK it is 2.05 V on the schematic at ff_hot. With the first drawn core it was 2.16 V at XMNJ on entry, where the route of KICK beside PDL pulled KICK below VSS; with the shielded routing it is 2.09 V at XMZS (PDH against ZN) on entry (row pd_oxide, unmet and listed).
+     - Measured and listed: pd prints the largest gate-oxide voltage with its device. With W=0.42 L=0.5 clamps on JN, MG and VBK it is 2.05 V on the schematic at ff_hot. With the first drawn core it was 2.16 V at XMNJ on entry, where the route of KICK beside PDL pulled KICK below VSS; with the shielded routing it was 2.09 V at XMZS (PDH against ZN) on entry, and with the power-down one-shot it is 2.10 V there (row pd_oxide, unmet and listed).
    * - 16
      - A 20 ns power-down pulse at the operating point now becomes a partial power-down. PDL falls within about 10 ns through XMNB1 and rises again over about 0.1 us, while PDH rises over about 0.1 us and gets only part way, so the PMOS clamps act for most of 0.1 us and the NMOS clamps little and late. XSP3 lifts BIASF toward VDD and XSP2 lifts O1, while VBN keeps XMN7 and XMZD on, so ZN stays low until VBN has decayed through XMNB and the tail is off meanwhile, as in Okabias failures, section 3.6. By estimate VG first falls with XMN7 and then rises with BIASF's charge through XMFD by a few hundred millivolts, so the core overshoots and then loses most of its current before the kick restarts it, and ZN fires within about 0.2 us. No failure is shown by hand, but the startup cases pulse only during the kick.
      - low
@@ -244,7 +244,7 @@ The review reported these faults.
      - low
      - Add a wire-load estimate for the route on KICK and recheck the rise time.
      - wakeup at ss_cold printing KICK's rise to VDD/2 after release.
-     - Met: KICK's route inside the core is now extracted with the core. Wake-up takes 4.27 us at ss_cold and KICK rises past VDD/2 about 0.2 us after release there (hand run of the wakeup deck with KICK saved, at commit 45731fd).
+     - Met: KICK's route inside the core is now extracted with the core. Wake-up takes 4.51 us at ss_cold. At commit 45731fd KICK rose past VDD/2 about 0.2 us after release there (hand run of the wakeup deck with KICK saved); the power-down one-shot now starts the release once PX has refilled.
 
 The same reading found these sound. With KICK high the shift at TAPA is one
 sixteenth of VA, which beats three sigma of the amplifier's offset above
@@ -302,13 +302,13 @@ from the runs named in section 7.
      - high
      - Each deck runs its own power-up transient, and both posts fail unless every output's final current lies within 7 to 13 uA and within 1% of that settled value.
      - wakeup at every corner and idd at tt; known-answer tests of a flat 20 pA record and of a wake into 1.8 uA, both of which must fail
-     - Met: wakeup passes at every corner and idd at tt (wake-up 2.34 to 4.27 us, and every output's final current within 1% of the settled power-up), and the known-answer tests of the flat record and of the wake into 1.8 uA fail as they must.
+     - Met: wakeup passes at every corner and idd at tt (wake-up 2.46 to 4.51 us, and every output's final current within 1% of the settled power-up), and the known-answer tests of the flat record and of the wake into 1.8 uA fail as they must.
    * - L3
      - Power-down left nodes off the rails (VBK at 2.39 V and SP6 at 2.43 V at ff_hot, VE near 0.2 V, BF1 at -0.53 V, HYS, KICK and ZN near -0.4 V), with 2.64 V across XMSK's gate at ff, -40 C and 1.98 V.
      - high
      - Clamps on every node that floats, long pull-ups that rest at VDD behind a short switch, filter gates on VDD, slow release edges (Okabias failures, sections 3.9 and 3.10).
      - pd at every corner, which fails on any node of the macro more than 50 mV from a rail at the end of its dwell and prints the largest voltage across any gate oxide through entry and exit (row pd_oxide, at most 1.98 V)
-     - Rails met: every node lies within 50 mV of a rail in power-down at every corner. pd_oxide unmet and listed: 2.09 V at ff_hot (XMZS, PDH against ZN on entry), 1.92 V at tt and 1.74 V at ss_cold.
+     - Rails met: every node lies within 50 mV of a rail in power-down at every corner. pd_oxide unmet and listed: 2.10 V at ff_hot (XMZS, PDH against ZN on entry), 1.92 V at tt and 1.74 V at ss_cold.
    * - L4
      - The amplifier's offset against supply came from two operating points with no check against a settled transient, so a low state there would pass unseen.
      - medium
@@ -338,7 +338,7 @@ from the runs named in section 7.
 =======
 
 Unless a row names another run, a state above comes from the CI run of a
-clean clone at commit 45731fd on 2026-12-26 (``signoff run`` on
+clean clone at commit 53ffb58 on 2026-12-27 (``signoff run`` on
 signoff/okabias.toml, signoff/okabias_core.toml and
 signoff/okabias_ends.toml), with the extracted core and the start-up block,
 the sinks and the PD driver from their schematics. The 200-sample runs are

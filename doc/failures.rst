@@ -422,8 +422,8 @@ by hand with the pulse deck and the extracted core:
   one threshold, between 1.8 and 2.0 ns at ss, 105 C, 1.98 V and between
   0.7 and 0.9 ns at ff, -40 C, 1.98 V: below it PDH stays under 0.03 V and
   the outputs leave 1% for at most 0.92 us, above it the macro powers down
-  in full. A long power-down now ends only once PX has refilled, some
-  hundreds of nanoseconds after PD falls.
+  in full. A long power-down now ends only once PX has refilled,
+  128 to 281 ns after PD falls (pd testbench, CI run at commit 53ffb58).
 
 5. Testbenches
 ==============
@@ -562,7 +562,11 @@ reference current alternates by 2% from one 20 ns step to the next through
 the whole run. The same deck with gear integration settles 3.1 us after
 release, so the ringing is numerical. The testbench's figures are printed
 by ``make crossings`` and judged by no row, and it still integrates with the
-trapezoidal rule.
+trapezoidal rule. With the power-down one-shot (section 4.11) the same case
+prints 3.4 us (``make crossings`` at commit 53ffb58), which does not show
+that the ringing is gone: in that run the case at ss, 105 C, 1.98 V with
+high passives prints 7.5 us, and a hand run of its deck shows the reference
+current alternating by about 0.6% from step to step.
 
 5.14 Model record killed for memory
 -----------------------------------
