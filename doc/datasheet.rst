@@ -22,8 +22,9 @@ The core and its amplifier are drawn (section 6); the start-up block and the
 sinks are not drawn yet and are simulated from their schematics. A Python
 model predicts the output current against temperature, its spread and its
 noise from block testbenches of the core (section 7). The macro holds no
-logic: PD is buffered by transistors inside the start-up block, so there is
-no logic testbench and no OpenROAD flow.
+standard cells: PD is buffered by a transistor-level one-shot inside the
+start-up block (section 3.3), so there is no logic testbench and no
+OpenROAD flow.
 
 2. Pins
 =======

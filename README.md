@@ -1,6 +1,6 @@
 # Okabias
 
-Okabias is a SKY130 hard macro that sinks eight matched 10 uA bias currents for the analog tiles of an accelerator die. It runs from the 1.62 to 1.98 V core supply over -40 to 105 C. The current is the sum of a PTAT current, VT ln(8)/R1 from a 1:8 pair of vertical pnp transistors, and a VEB/R2 current, so it holds its value over temperature. An error amplifier closes the self-biased core, a start-up block keeps it out of its zero-current state, and eight NMOS wide-swing cascode sinks copy the core current to the pins. The PD pin powers the macro down, and the outputs return within 10 us of its release. A Python model in model/ predicts the output current against temperature, its spread and its noise from block testbenches of the core. The macro holds no logic, because PD is buffered by transistors inside the start-up block, so it has no logic testbench and no OpenROAD flow.
+Okabias is a SKY130 hard macro that sinks eight matched 10 uA bias currents for the analog tiles of an accelerator die. It runs from the 1.62 to 1.98 V core supply over -40 to 105 C. The current is the sum of a PTAT current, VT ln(8)/R1 from a 1:8 pair of vertical pnp transistors, and a VEB/R2 current, so it holds its value over temperature. An error amplifier closes the self-biased core, a start-up block keeps it out of its zero-current state, and eight NMOS wide-swing cascode sinks copy the core current to the pins. The PD pin powers the macro down, and the outputs return within 10 us of its release. A Python model in model/ predicts the output current against temperature, its spread and its noise from block testbenches of the core. The macro holds no standard cells, because PD is buffered by a transistor-level one-shot inside the start-up block, so it has no logic testbench and no OpenROAD flow.
 
 ## 1. Block diagram
 
