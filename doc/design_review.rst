@@ -14,7 +14,9 @@ and worked concrete cases through it by hand. A second reading of the plan
 and the specification followed later, and section 4 holds faults that the
 design's own sign-off runs found. Section 5 holds a review of the changed
 start-up and amplifier by a reader who had no part in them, and section 6
-the repairs that a review of the first landing asked for. Each fault below is stated as the case
+the repairs that a review of the first landing asked for, and section 8
+the findings of the review of the plan's second revision that the power-down
+one-shot touches. Each fault below is stated as the case
 that fails, with its severity, the fix taken, the testbench or run that
 covers it, and its state in the latest run. Testbench names refer to
 signoff/okabias.toml unless a row names another configuration. Every figure is from the runs named in section 7,
@@ -343,3 +345,34 @@ signoff/okabias.toml, signoff/okabias_core.toml and
 signoff/okabias_ends.toml), with the extracted core and the start-up block,
 the sinks and the PD driver from their schematics. The 200-sample runs are
 those of ``make mismatch200`` (Okabias datasheet, section 8.2).
+
+8. Review of the plan's second revision
+=======================================
+
+The Okabias design review of the plan, section "Second revision", numbers
+its findings on from 13. The two below bear on the power-down one-shot and
+on the wake-up it delays; they are labelled P13 and P14 here, as sections 2
+and 5 use other numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 24 20 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - P13
+     - A 20 ns PD pulse lifts PDH only part way, so some pulse width leaves the start-up short of a reset.
+     - high
+     - The planned bypass delay was not built (no filter on VGN, finding 3). The one-shot turns every pulse that sets it into a full power-down (row R4).
+     - pulse at every corner and pulse_recovery_ends (signoff/okabias_ends.toml), 5 to 50 ns; startup (slow ramp, dwell at 1.2 V, dip to 1.1 V)
+     - Met: 1.99 to 4.91 us at the three corners, 1.99 to 5.29 us at the range ends; startup met at every corner.
+   * - P14
+     - Added charge on VG, BIASF and the sink bus lengthens the wake-up at ss, 105 C, 1.98 V.
+     - high
+     - Kick and charging paths sized with the copies; the one-shot adds PX's refill, 128 to 281 ns.
+     - ``make crossings``, wake-up at every crossing at most 8 us
+     - Met: 3.34 to 3.83 us at the six crossings (``make crossings`` at commit 53ffb58).

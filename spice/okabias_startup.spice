@@ -29,11 +29,11 @@ XCX    VDD   PX    VDD   VDD   sky130_fd_pr__pfet_01v8 W=4    L=4   nf=1 ad=1.16
 
 * PY is high while PD is high, or while PDL and PX are both low.
 XMYP1  PY    PDB   VDD   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ set, minimum size, as nothing opposes it
-XMYP2  PYA   PDL   VDD   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ hold while PDL is low
-XMYP3  PY    PX    PYA   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ and PX is low
-XMYN1  PY    PDB   PYN   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ reset once PD is low, on the PY side so that PYN keeps a path on entry
-XMYN2  PYN   PDL   VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ and PDL is high
-XMYN3  PYN   PX    VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ or PX has refilled
+XMYP2  PYA   PDL   VDD   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ hold while PDL is low, minimum size, as PY drives only two gates
+XMYP3  PY    PX    PYA   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ and PX is low, minimum size
+XMYN1  PY    PDB   PYN   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ reset once PD is low, minimum size, on the PY side so that PYN keeps a path on entry
+XMYN2  PYN   PDL   VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ and PDL is high, minimum size
+XMYN3  PYN   PX    VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ or PX has refilled, minimum size
 XMYNC  PYN   PD    VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ power-down clamp, short for little channel charge onto PYN at release
 
 * Release is slow on purpose.  A clamp that turns off while its gate still
